@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+#  Makefile   builds pipscint from source
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+LEAVES   := pips_reference pips_conveyor pips_gain_mirror pips_ota pips_comparator pips_dac
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+RTL      := rtl/pips_ctrl.sv
+COSIM    := rtl/pips_ctrl_cosim.sv
+
+.PHONY: all netlists rtl test check signoff convert clean
+
+all: netlists rtl
+
+# ============================================================================
+#  Leaf cells from xschem
+# ============================================================================
+
+netlists: $(NETLISTS)
+
+# Parallel runs need an undo buffer in memory, or some exit 1 with no netlist.
+build/netlist/%.spice: design/%.sch | build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+build/netlist $(HOME)/.xschem:
+	mkdir -p $@
+
+# ============================================================================
+#  Conversion control for d_cosim
+# ============================================================================
+
+rtl: build/rtl/pips_ctrl.vvp
+
+build/rtl/pips_ctrl.vvp: $(RTL) $(COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s pips_ctrl_cosim $(RTL) $(COSIM)
+
+# ============================================================================
+#  Checks
+# ============================================================================
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Only SIGNOFF PASS signs off; OPEN exits 0 with every failure on the pending list.
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "---- signoff/pending"; grep -v '^#' signoff/pending; exit $$status
+
+check: test signoff
+
+convert: all
+	signoff sim signoff/pipscint.toml convert --corner tt
+
+clean:
+	rm -rf build spec

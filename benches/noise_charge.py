@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+#  noise_charge.py   input-referred charge noise from .noise runs
+# ----------------------------------------------------------------------------
+"""Turns the noise densities that benches/noise.sp writes into the rms charge
+at the anode before quantization (qn_fc), with each device's share.
+
+Front end: the input-referred current density is weighted by the window's
+transfer |sin(pi f T) / (pi f)|^2 and integrated. Integrator: the output
+voltage density is sampled at the window's end against the start level held
+at release, so it is weighted by 2 (1 - cos(2 pi f T)), and turned into charge
+on C_INT. kT/C of C_INT, the hold capacitor and the DAC is added. Charges at the
+summing node are referred to the anode by the front end's current gain."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+# ============================================================================
+#  ngspice ASCII raw files
+# ============================================================================
+
+def read_raw(path):
+    """Vectors of the first plot of an ASCII raw file, by name."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ASCII raw file") from error
+    if "complex" in next((l for l in lines if l.startswith("Flags:")), ""):
+        raise ValueError(f"{path}: complex data, expected a noise plot")
+
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        numbers.append(float(fields[-1]))
+    if len(numbers) < count * points:
+        raise ValueError(f"{path}: {len(numbers)} values, expected {count * points}")
+    table = np.array(numbers[:count * points]).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# ============================================================================
+#  Weightings
+# ============================================================================
+
+def _fine_grid(frequency, density, top):
+    """Log-log interpolation of a power density onto a grid fine enough for the weightings."""
+    low = max(frequency[0], 1e-3)
+    grid = np.unique(np.concatenate([
+        np.geomspace(low, top, 40000),
+        np.linspace(low, top, 400000),
+    ]))
+    grid = grid[(grid >= frequency[0]) & (grid <= frequency[-1])]
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return grid, power
+
+
+def window_charge(frequency, density, window):
+    """rms charge of a current density (A/rtHz) integrated over a window of length T."""
+    grid, power = _fine_grid(frequency, density, frequency[-1])
+    weight = (np.sin(math.pi * grid * window) / (math.pi * grid)) ** 2
+    return math.sqrt(np.trapezoid(power * weight, grid))
+
+
+def sampled_difference(frequency, density, interval):
+    """rms of v(t + T) - v(t) for a voltage density (V/rtHz)."""
+    grid, power = _fine_grid(frequency, density, frequency[-1])
+    weight = 2 * (1 - np.cos(2 * math.pi * grid * interval))
+    return math.sqrt(np.trapezoid(power * weight, grid))
+
+
+def ktc_voltage(capacitance, temperature_c):
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
+
+
+# ============================================================================
+#  Contributions
+# ============================================================================
+
+def device_group(name):
+    """onoise_xdut.xmirror.xmout[3]... -> xmirror.xmout: units of one array add up."""
+    body = re.sub(r"^onoise_", "", name)
+    body = re.sub(r"\[\d+\]", "", body)
+    body = re.sub(r"_(thermal|1overf|id|rd|rs|rg|flicker|shot)$", "", body)
+    parts = [part for part in re.split(r"[.:]", body) if part and not part.startswith("msky130")]
+    parts = [part for part in parts if part not in ("m", "xdut")]
+    return ".".join(parts) or body
+
+
+def contributions(plot, gain):
+    """Input-referred density of each device group, A/rtHz, from onoise_* over the gain."""
+    groups = {}
+    for name, density in plot.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if re.search(r"_(thermal|1overf|id|rd|rs|rg|flicker|shot)$", name):
+            continue
+        group = device_group(name)
+        groups[group] = groups.get(group, 0) + (density / gain) ** 2
+    return {group: np.sqrt(power) for group, power in groups.items()}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: noise_charge.py SETTINGS", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    settings = {}
+    with open(os.path.join(folder, argv[1])) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                key, value = line.split("=")
+                settings[key.strip()] = float(value)
+    for key in ("window", "c_int", "c_hold", "c_dac"):
+        if key not in settings:
+            print(f"noise_charge: {key} missing from {argv[1]}", file=sys.stderr)
+            return 1
+    if "SIGNOFF_TEMP" not in os.environ:
+        print("noise_charge: SIGNOFF_TEMP is not set", file=sys.stderr)
+        return 1
+
+    front = read_raw(os.path.join(folder, "noise_front_end.raw"))
+    ota = read_raw(os.path.join(folder, "noise_integrator.raw"))
+    frequency = front["frequency"]
+
+    # Current gain from the anode to the summing node, flat at low frequency
+    gain_curve = front["onoise_spectrum"] / front["inoise_spectrum"]
+    gain = float(np.median(gain_curve[(frequency > 1e3) & (frequency < 1e5)]))
+    if not 0.01 < gain < 1:
+        print(f"noise_charge: front-end gain {gain} out of range", file=sys.stderr)
+        return 1
+
+    window = settings["window"]
+    shares = {name: window_charge(frequency, density, window)
+              for name, density in contributions(front, gain).items()}
+    front_end = window_charge(frequency, front["inoise_spectrum"], window)
+
+    to_anode = settings["c_int"] / gain
+    integrator = sampled_difference(ota["frequency"], ota["onoise_spectrum"], window) * to_anode
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    sampling = {
+        "ktc_c_int": ktc_voltage(settings["c_int"], temperature) * to_anode,
+        "ktc_hold": ktc_voltage(settings["c_hold"], temperature) * to_anode,
+        "ktc_dac": ktc_voltage(settings["c_dac"], temperature) * to_anode,
+    }
+
+    total = math.sqrt(front_end ** 2 + integrator ** 2 + sum(value ** 2 for value in sampling.values()))
+
+    for name, value in sorted(shares.items(), key=lambda item: -item[1]):
+        print(f"device {name}: {value * 1e15:.4f} fC")
+    print(f"front_end_fc = {front_end * 1e15:.4f}")
+    print(f"integrator_fc = {integrator * 1e15:.4f}")
+    for name, value in sampling.items():
+        print(f"{name}_fc = {value * 1e15:.4f}")
+    print(f"fe_current_gain = {gain:.5f}")
+    print(f"qn_fc = {total * 1e15:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

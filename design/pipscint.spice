@@ -1,0 +1,81 @@
+* ----------------------------------------------------------------------------
+*  pipscint.spice   readout channel top level
+* ----------------------------------------------------------------------------
+*
+* The deck that includes this file defines the d_cosim model pips_ctrl_vvp,
+* because its path to the compiled logic depends on the run folder.
+
+.model pips_to_logic   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
+.model pips_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+
+.subckt pipscint anode vref clk rst_n en trig g3 g2 g1 g0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready VDD VSS
+
+* ============================================================================
+*  Enable, clock gate and wake count
+* ============================================================================
+* One static gate stops the clock powered down, so no flop sits on the free clock.
+
+xen_buf    en VSS VSS VDD VDD en_a sky130_fd_sc_hd__buf_2
+xclk_gate  clk en VSS VSS VDD VDD clk_g sky130_fd_sc_hd__and2_1
+xclk_buf   clk_g VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_2
+xwake_tie  VSS VSS VDD VDD wake_hi wake_lo sky130_fd_sc_hd__conb_1
+
+* ============================================================================
+*  Conversion control
+* ============================================================================
+* Wake count 48 (110000): 1.5 us at 32 MHz.
+
+abridge_in [clk_g rst_n en trig g3 g2 g1 g0 wake_hi wake_hi wake_lo wake_lo wake_lo wake_lo cmp]
++ [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp] pips_to_logic
+
+actrl [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp]
++ [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
++  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready] pips_ctrl_vvp
+
+abridge_out [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
++  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready]
++ [q_rst q_hold q_track q_compare q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
++  q_gc3 q_gc2 q_gc1 q_gc0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready] pips_from_logic
+
+* ============================================================================
+*  Logic outputs into the analog blocks
+* ============================================================================
+
+xb_rst     q_rst     VSS VSS VDD VDD int_rst sky130_fd_sc_hd__buf_2
+xb_hold    q_hold    VSS VSS VDD VDD hold    sky130_fd_sc_hd__buf_2
+xb_track   q_track   VSS VSS VDD VDD track   sky130_fd_sc_hd__buf_2
+xb_compare q_compare VSS VSS VDD VDD compare sky130_fd_sc_hd__buf_2
+xb_d9      q_d9      VSS VSS VDD VDD d9      sky130_fd_sc_hd__buf_2
+xb_d8      q_d8      VSS VSS VDD VDD d8      sky130_fd_sc_hd__buf_2
+xb_d7      q_d7      VSS VSS VDD VDD d7      sky130_fd_sc_hd__buf_2
+xb_d6      q_d6      VSS VSS VDD VDD d6      sky130_fd_sc_hd__buf_2
+xb_d5      q_d5      VSS VSS VDD VDD d5      sky130_fd_sc_hd__buf_2
+xb_d4      q_d4      VSS VSS VDD VDD d4      sky130_fd_sc_hd__buf_2
+xb_d3      q_d3      VSS VSS VDD VDD d3      sky130_fd_sc_hd__buf_2
+xb_d2      q_d2      VSS VSS VDD VDD d2      sky130_fd_sc_hd__buf_2
+xb_d1      q_d1      VSS VSS VDD VDD d1      sky130_fd_sc_hd__buf_2
+xb_d0      q_d0      VSS VSS VDD VDD d0      sky130_fd_sc_hd__buf_2
+xb_gc3     q_gc3     VSS VSS VDD VDD gc3     sky130_fd_sc_hd__buf_2
+xb_gc2     q_gc2     VSS VSS VDD VDD gc2     sky130_fd_sc_hd__buf_2
+xb_gc1     q_gc1     VSS VSS VDD VDD gc1     sky130_fd_sc_hd__buf_2
+xb_gc0     q_gc0     VSS VSS VDD VDD gc0     sky130_fd_sc_hd__buf_2
+
+* ============================================================================
+*  Analog blocks
+* ============================================================================
+
+xreference  VDD VSS en_a ib_fe ib_mir ib_ota ib_int pips_reference
+xconveyor   VDD VSS anode x sum en_a ib_fe pips_conveyor
+xmirror     VDD VSS x sum vsum gc3 gc2 gc1 gc0 en_a ib_mir pips_gain_mirror
+xintegrator VDD VSS sum out vhold vsum int_rst hold en_a ib_ota pips_integrator
+xadc        VDD VSS out vhold vref track compare clk_a d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
+
+* Wire-load estimates
+cw_x     x     VSS 60f
+cw_sum   sum   VSS 40f
+cw_out   out   VSS 60f
+cw_vhold vhold VSS 40f
+cw_vsum  vsum  VSS 40f
+
+.ends pipscint

@@ -1,0 +1,148 @@
+.. ----------------------------------------------------------------------------
+..  design_review.rst   review findings of the pipscint plan
+.. ----------------------------------------------------------------------------
+
+=======================
+pipscint design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working from the specification and the plan alone. A second set of cases was
+found later by reading the plan and the specification. Each case below held
+for the plan, and the table gives the failing case, its severity, the fix and
+the bench or run that covers it. Bench names are those of
+``signoff/pipscint.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The whole 64 uA of M2's bias passed the divide-by-16, so four devices
+       idling at 4 uA referred 256 times their noise power to the anode
+       (8 to 9 fC against 4 fC).
+     - Serious
+     - M2's bias is returned at x by I_P, matched to I_B, so only 4 uA enters
+       the mirror, and the divider and gain are one PMOS unit array.
+     - ``noise`` (.noise at tt, each device's share printed)
+   * - R2
+     - 4 uA of idle current integrated over the window is 750 LSB, so 0.4 %
+       matching through weak-inversion mirrors gave 19 to 38 LSB of pedestal
+       spread.
+     - Serious
+     - The idle current is the difference of I_B and I_P, two no-signal
+       sources at high overdrive with degeneration and large area.
+     - ``pedestal`` (30 samples, whole channel at tt)
+   * - R3
+     - The low MIM corner raises the code by 13.2 %; with the front end's
+       3 % the 8 pC code left a +/-15 % window and 100 p.e. clipped at ff.
+     - Serious
+     - 16.2 fC a code at tt (19 codes to spare); the corner conversion is an
+       untrimmed check within +/-20 %; vref is the gain trim elsewhere.
+     - ``conv8`` (zero and 8 pC at every corner, vref fixed)
+   * - R4
+     - Powered down, M1 and Rc kept drawing 120 uA because C_DET holds the
+       anode; a gated clock tree drew a further 2 to 4 uA.
+     - Serious
+     - A PMOS header cuts Rc's supply and M2's gate is pulled low; the
+       start-up circuit is disabled by en; one static gate stops the clock.
+     - ``sleep`` (ff_hot, 10 us after en falls during a conversion)
+   * - R5
+     - en dropped during a conversion froze the sequence, which then
+       finished with a wrong code on wake.
+     - Serious
+     - en low resets the sequencer and wake counter at once; the release is
+       synchronized.
+     - ``logic`` (en dropped at every cycle), ``wake`` (en dropped in a SAR)
+   * - R6
+     - An open break at M2's gate read 89 deg where the return ratio gives
+       44 deg.
+     - Serious
+     - The margin is a return ratio by Tian's method, with a small-step
+       overshoot at 10 pF as cross-check.
+     - ``conv_loop``
+   * - R7
+     - A class-A folded cascode at 0.45 mW delivers 110 to 125 uA, short of
+       the 190 uA peak.
+     - Serious
+     - The OTA is budgeted at 0.8 mW.
+     - ``active_power``, ``conv6`` (16 pC point)
+   * - R8
+     - At ss_cold a plain Rc keeps 0.2 V of drop, loop gain falls to about 5
+       and M2's gate has no swing left for the 3 mA peak.
+     - Serious
+     - M1 gets a current source beside Rc, M2 is sized for the peak at
+       ss_cold, and x is held by a regulated mirror input.
+     - ``conv_zin`` and ``fe_gain`` at ss_cold, 5 ns pulse
+   * - M1
+     - A 10 times full-scale pulse pulls the anode below VSS.
+     - Minor
+     - An anode clamp above 0.2 V; a guard ring in the layout.
+     - Over-range make target (not built yet, listed as pending)
+   * - M2
+     - A 48-cycle wake count plus a conversion is 2.06 us, above the 1 us
+       stretch.
+     - Minor
+     - The wake count is a port of the logic.
+     - ``wake_time_stretch`` (printed)
+   * - M3
+     - The sequence table called the window's last cycles both integrating
+       and held.
+     - Minor
+     - Fixed in the plan.
+     - ``logic``
+   * - M4
+     - ref_start had one fast ramp and no bench changed the gain code.
+     - Minor
+     - Ramps of 10 us and 1 ms; a gain change applied outside the window.
+     - ``ref_start``; ``wake_gain``
+   * - M5
+     - CI took 80 to 170 CPU-minutes.
+     - Minor
+     - The wake deck's reference conversion is short.
+     - CI run time in the closing record
+   * - M6
+     - 0.25 LSB of comparator noise is itself 4 fC at the anode.
+     - Minor
+     - Target 0.15 LSB, carried by the model.
+     - Model (not built yet, listed as pending)
+   * - S1
+     - A gain code applied only during reset left the first conversion after
+       enable, or after a gain change in idle, at the old gain (3.5 times too
+       small from code 0).
+     - Serious
+     - The gain code is loaded on every cycle outside the window, during
+       wake and idle too, and frozen from the trigger edge to the sample.
+       It must be stable two cycles before trig.
+     - ``logic`` (gain frozen and loaded), ``wake_gain`` (gain 15 from enable)
+   * - S2
+     - A fixed cancel sink against an I_B - I_P that moves at a corner can
+       put the pedestal below code 0, so the first photoelectron is lost
+       while every row passes.
+     - Serious
+     - The cancel sink is derived from the same bias as I_B and I_P, and a
+       row holds the zero-charge code three pedestal sigmas above 0.
+     - ``pedestal_margin`` (``conv8.zero_code`` at every corner)
+   * - S3
+     - The OTA integrates the pulse with neither the DAC nor the hold
+       capacitor on its output, so a margin taken with the DAC load can
+       fall from 65 to about 27 deg.
+     - Serious
+     - The OTA's margin is taken in every switch state and the worst is
+       reported.
+     - ``ota_loop`` (integrating, tracking and reset states)
+   * - S4
+     - The loop that holds x had no stability check, and its current rises
+       750 times during a pulse.
+     - Serious
+     - A return-ratio bench at 4 uA, 0.3 mA and 3 mA chooses the input
+       structure; the conveyor's margin is also taken at those currents.
+     - ``mirror_loop``, ``conv_loop``
