@@ -5,7 +5,9 @@
 * The deck that includes this file defines the d_cosim model pips_ctrl_vvp,
 * because its path to the compiled logic depends on the run folder.
 
-.model pips_to_logic   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
+* One threshold: a band between in_low and in_high gives Icarus an X step, so a
+* clock edge would count twice (0 to X, then X to 1).
+.model pips_to_logic   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model pips_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 
 .subckt pipscint anode vref clk rst_n en trig g3 g2 g1 g0
