@@ -11,15 +11,24 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all netlists rtl test check signoff convert clean
+.PHONY: all setup schematics netlists rtl test check signoff convert clean
 
 all: netlists rtl
+
+# Python packages of the benches' scripts and tests
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	mkdir -p $(HOME)/.xschem
 
 # ============================================================================
 #  Leaf cells from xschem
 # ============================================================================
 
 netlists: $(NETLISTS)
+
+# The schematics are drawn by scripts; each names its script in a note.
+schematics:
+	$(PYTHON) design/draw/draw.py
 
 # Parallel runs need an undo buffer in memory, or some exit 1 with no netlist.
 build/netlist/%.spice: design/%.sch | build/netlist $(HOME)/.xschem
@@ -47,17 +56,17 @@ build/rtl/pips_ctrl.vvp: $(RTL) $(COSIM)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS signs off; OPEN exits 0 with every failure on the pending list.
-signoff: all
+signoff: setup all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "---- signoff/pending"; grep -v '^#' signoff/pending; exit $$status
 
 check: test signoff
 
-convert: all
+convert: setup all
 	signoff sim signoff/pipscint.toml convert --corner tt
 
 clean:

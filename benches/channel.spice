@@ -16,9 +16,10 @@
 * Supply
 vdd VDD 0 {vdd}
 
-* Clock through a kit buffer
+* Clock through a kit buffer on the bench's own supply, so its current is not the channel's
+vdd_bench VDD_BENCH 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
-xclk_driver clk_source 0 0 VDD VDD clk sky130_fd_sc_hd__buf_4
+xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
 
 * Reference voltage with its board decoupling
 vref vref_source 0 {vref_v}

@@ -5,7 +5,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 
 * Windows open at edges 60, 80, ... 160; trig is high for one cycle around each
@@ -40,7 +40,7 @@ ipulse5 anode 0 pwl(0 0 {t_first + 5*spacing + 10n} 0 {t_first + 5*spacing + 11n
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = t_first + 5 * spacing + 19 * period
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
 let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half)

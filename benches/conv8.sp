@@ -6,7 +6,7 @@
 .include benches/channel.spice
 
 * vref stays at its typical value: this row is the untrimmed function check
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 
 * Typical scale, charge a code
@@ -36,7 +36,7 @@ ipulse anode 0 pwl(0 0 {t_first + spacing + 10n} 0 {t_first + spacing + 11n} {8p
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = t_first + spacing + 19 * period
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
 let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half)

@@ -5,7 +5,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 .param charge = 8p
 .param width  = 5n
@@ -33,7 +33,7 @@ ianode anode 0 pwl(0 0 {t_open + 10n} 0 {t_open + 11n} {charge/width}
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = t_open + 20 * period
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 * Code registered at E17, read in the middle of that cycle
 let half = vdd / 2

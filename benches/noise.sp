@@ -12,7 +12,7 @@
 .include design/pips_integrator.spice
 
 .param cdet     = 30p
-.param vref_v   = 0.75
+.param vref_v   = 0.712
 .param window   = 187.5n
 .param c_int    = 1.5p
 .param c_hold   = 4p

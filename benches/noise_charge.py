@@ -5,8 +5,9 @@
 """Turns the noise densities that benches/noise.sp writes into the rms charge
 at the anode before quantization (qn_fc), with each device's share.
 
-Front end: the input-referred current density is weighted by the window's
-transfer |sin(pi f T) / (pi f)|^2 and integrated. Integrator: the output
+Front end: the current density at the summing node is weighted by the
+window's transfer |sin(pi f T) / (pi f)|^2, integrated, and referred to the
+anode by the front end's low-frequency current gain. Integrator: the output
 voltage density is sampled at the window's end against the start level held
 at release, so it is weighted by 2 (1 - cos(2 pi f T)), and turned into charge
 on C_INT. kT/C of C_INT, the hold capacitor and the DAC is added. Charges at the
@@ -65,7 +66,7 @@ def _fine_grid(frequency, density, top):
         np.linspace(low, top, 400000),
     ]))
     grid = grid[(grid >= frequency[0]) & (grid <= frequency[-1])]
-    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density ** 2, 1e-300))))
     return grid, power
 
 
@@ -91,23 +92,25 @@ def ktc_voltage(capacitance, temperature_c):
 #  Contributions
 # ============================================================================
 
+# BSIM4 writes onoise.m.X.msky130...[.part], resistors onoise_r.X[_part]
+COMPONENT = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|igidl|igisl|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg|flicker|shot)$")
+
+
 def device_group(name):
-    """onoise_xdut.xmirror.xmout[3]... -> xmirror.xmout: units of one array add up."""
-    body = re.sub(r"^onoise_", "", name)
+    """onoise.m.xmirror.xmout[3].msky130_fd_pr__pfet_01v8 -> xmirror.xmout: units of one array add up."""
+    body = re.sub(r"^onoise[._]", "", name)
     body = re.sub(r"\[\d+\]", "", body)
-    body = re.sub(r"_(thermal|1overf|id|rd|rs|rg|flicker|shot)$", "", body)
-    parts = [part for part in re.split(r"[.:]", body) if part and not part.startswith("msky130")]
-    parts = [part for part in parts if part not in ("m", "xdut")]
-    return ".".join(parts) or body
+    parts = [part for part in body.split(".") if part and not part.startswith("msky130")]
+    if parts and parts[0] in ("m", "r", "c", "x", "d", "q"):
+        parts = parts[1:]
+    return ".".join(part for part in parts if part != "xdut") or body
 
 
 def contributions(plot, gain):
-    """Input-referred density of each device group, A/rtHz, from onoise_* over the gain."""
+    """Density of each device group at the summing node over the low-frequency gain, A/rtHz."""
     groups = {}
     for name, density in plot.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
-        if re.search(r"_(thermal|1overf|id|rd|rs|rg|flicker|shot)$", name):
+        if not name.startswith("onoise") or name == "onoise_spectrum" or COMPONENT.search(name):
             continue
         group = device_group(name)
         groups[group] = groups.get(group, 0) + (density / gain) ** 2
@@ -147,7 +150,7 @@ def main(argv):
     window = settings["window"]
     shares = {name: window_charge(frequency, density, window)
               for name, density in contributions(front, gain).items()}
-    front_end = window_charge(frequency, front["inoise_spectrum"], window)
+    front_end = window_charge(frequency, front["onoise_spectrum"], window) / gain
 
     to_anode = settings["c_int"] / gain
     integrator = sampled_difference(ota["frequency"], ota["onoise_spectrum"], window) * to_anode
@@ -161,7 +164,8 @@ def main(argv):
     total = math.sqrt(front_end ** 2 + integrator ** 2 + sum(value ** 2 for value in sampling.values()))
 
     for name, value in sorted(shares.items(), key=lambda item: -item[1]):
-        print(f"device {name}: {value * 1e15:.4f} fC")
+        if value > 1e-18:
+            print(f"device {name}: {value * 1e15:.4f} fC")
     print(f"front_end_fc = {front_end * 1e15:.4f}")
     print(f"integrator_fc = {integrator * 1e15:.4f}")
     for name, value in sampling.items():

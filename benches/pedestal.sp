@@ -5,7 +5,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 
 * Trigger sampled at edge 60, which opens the window (E0)
@@ -27,7 +27,7 @@ vg0 g0 0 0
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = t_open + 20 * period
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 * Code registered at E17, read in the middle of that cycle
 let half = vdd / 2

@@ -5,7 +5,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 .param width  = 5n
 
@@ -34,7 +34,7 @@ ipulse anode 0 pulse(0 {8p/width} {t_first + 10n} 1n 1n {width - 1n} {spacing})
 save v(valid) i(vdd) i(vref)
 let t_start = t_first + spacing
 let t_stop = t_first + 4 * spacing
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_stop
 meas tran iref_avg avg i(vref) from=$&t_start to=$&t_stop

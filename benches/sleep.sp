@@ -5,7 +5,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 .param width  = 5n
 
@@ -33,7 +33,7 @@ ipulse anode 0 pwl(0 0 {t_open + 10n} 0 {t_open + 11n} {8p/width}
 save i(vdd) v(anode)
 let t_from = t_drop + 10u
 let t_to = t_from + 1u
-tran 1n $&t_to
+tran 1n $&t_to 0 5n
 
 meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
 meas tran idd_start find i(vdd) at=$&t_from

@@ -9,7 +9,7 @@
 
 .include benches/channel.spice
 
-.param vref_v = 0.75
+.param vref_v = 0.712
 .param cdet   = 30p
 .param width  = 5n
 
@@ -51,7 +51,7 @@ ipulse4 anode 0 pwl(0 0 {t_pulse4} 0 {t_pulse4 + 1n} {charge/width} {t_pulse4 + 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = 10n + (edge_back + 18) * period
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
 let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/front_end.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 -760 0 0 {name=p_VSS lab=VSS}
 C {devices/iopin.sym} -400 -720 0 0 {name=p_x lab=x}

@@ -8,6 +8,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/reference.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -250 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 -220 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 40 -190 0 1 {name=p3 lab=en}

@@ -50,15 +50,18 @@ def test_device_groups_add_the_units_of_an_array():
     plot = {
         "frequency": FREQUENCY,
         "onoise_spectrum": np.full(FREQUENCY.size, 5e-12),
-        "onoise_m.xdut.xmirror.xmout[0].msky130_fd_pr__pfet_01v8": np.full(FREQUENCY.size, 3e-12),
-        "onoise_m.xdut.xmirror.xmout[1].msky130_fd_pr__pfet_01v8": np.full(FREQUENCY.size, 4e-12),
-        "onoise_m.xdut.xmirror.xmout[1].msky130_fd_pr__pfet_01v8_1overf": np.full(FREQUENCY.size, 9e-12),
-        "onoise_m.xdut.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, 1e-12),
+        "onoise.m.xmirror.xmout[0].msky130_fd_pr__pfet_01v8": np.full(FREQUENCY.size, 3e-12),
+        "onoise.m.xmirror.xmout[1].msky130_fd_pr__pfet_01v8": np.full(FREQUENCY.size, 4e-12),
+        "onoise.m.xmirror.xmout[1].msky130_fd_pr__pfet_01v8.1overf": np.full(FREQUENCY.size, 9e-12),
+        "onoise.m.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, 1e-12),
+        "onoise_r.xreference.xr1.rbody": np.full(FREQUENCY.size, 2e-12),
+        "onoise_r.xreference.xr1.rbody_thermal": np.full(FREQUENCY.size, 7e-12),
     }
     groups = noise_charge.contributions(plot, gain=0.5)
-    assert set(groups) == {"xmirror.xmout", "xconveyor.xm1"}
+    assert set(groups) == {"xmirror.xmout", "xconveyor.xm1", "xreference.xr1.rbody"}
     assert groups["xmirror.xmout"][0] == pytest.approx(10e-12)
     assert groups["xconveyor.xm1"][0] == pytest.approx(2e-12)
+    assert groups["xreference.xr1.rbody"][0] == pytest.approx(4e-12)
 
 
 def write_raw(path, vectors):
@@ -94,7 +97,7 @@ def make_run(tmp_path, gain=1 / 16, settings=True):
         "frequency": FREQUENCY,
         "inoise_spectrum": np.full(FREQUENCY.size, 1e-12),
         "onoise_spectrum": np.full(FREQUENCY.size, gain * 1e-12),
-        "onoise_m.xdut.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, gain * 1e-12),
+        "onoise.m.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, gain * 1e-12),
     }
     write_raw(tmp_path / "noise_front_end.raw", front)
     write_raw(tmp_path / "noise_integrator.raw",
@@ -118,6 +121,22 @@ def test_script_totals(tmp_path):
     assert result.returncode == 0, result.stderr
     front = math.sqrt(1e-24 * 187.5e-9 / 2) * 1e15
     assert figure(result.stdout, "front_end_fc") == pytest.approx(front, rel=0.03)
+
+
+def test_front_end_is_referred_by_the_low_frequency_gain(tmp_path):
+    # The input-referred density rises where the gain rolls off; that must not count.
+    frequency = FREQUENCY
+    gain = (1 / 16) / np.sqrt(1 + (frequency / 50e6) ** 2)
+    output = np.full(frequency.size, 1e-12 / 16)
+    front = {"frequency": frequency, "inoise_spectrum": output / gain, "onoise_spectrum": output}
+    write_raw(tmp_path / "noise_front_end.raw", front)
+    write_raw(tmp_path / "noise_integrator.raw",
+              {"frequency": frequency, "onoise_spectrum": np.full(frequency.size, 1e-15)})
+    (tmp_path / "noise_settings.txt").write_text("window = 187.5e-9\nc_int = 1.5e-12\nc_hold = 4e-12\nc_dac = 4.3e-12\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, SCRIPT, "noise_settings.txt"], capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "front_end_fc") == pytest.approx(math.sqrt(1e-24 * 187.5e-9 / 2) * 1e15, rel=0.03)
     ktc_hold = noise_charge.ktc_voltage(4e-12, 27) * 1.5e-12 * 16 * 1e15
     assert figure(result.stdout, "ktc_hold_fc") == pytest.approx(ktc_hold, rel=0.01)
     parts = ["front_end_fc", "integrator_fc", "ktc_c_int_fc", "ktc_hold_fc", "ktc_dac_fc"]
