@@ -34,9 +34,15 @@ def mark(text, script):
     return head + separator + NOTE.format(script=script) + body
 
 
-def main():
+def main(argv):
+    # Named scripts only (python3 draw.py dac.py), or every one
+    chosen = [entry for entry in DRAWINGS if not argv[1:] or entry[0] in argv[1:]]
+    unknown = set(argv[1:]) - {entry[0] for entry in DRAWINGS}
+    if unknown:
+        print(f"draw.py: no drawing script {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
     with tempfile.TemporaryDirectory() as out:
-        for script, arguments, files in DRAWINGS:
+        for script, arguments, files in chosen:
             command = [sys.executable, os.path.join(HERE, script)]
             command += [argument.format(out=out) for argument in arguments] or [out]
             subprocess.run(command, check=True, cwd=HERE)
@@ -49,4 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
