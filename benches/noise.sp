@@ -12,7 +12,6 @@
 .include design/pips_integrator.spice
 
 .param cdet     = 30p
-.param vref_v   = 0.712
 .param window   = 187.5n
 .param c_int    = 1.5p
 .param c_hold   = 4p
@@ -53,15 +52,20 @@ xreference2  VDD 0 en ib_fe2 ib_mir2 ib_ota2 ib_int2 pips_reference
 xintegrator2 VDD 0 sum2 out2 vhold2 vsum2 low en en ib_ota2 pips_integrator
 csum2 sum2 0 0.5p
 rdc2 out2 sum2 1T
-xdac2 VDD 0 out2 top2 en low low low low low low low low low low vref pips_dac
-vref vref 0 {vref_v} ac 1
+* The DAC's bootstrapped switch holds no charge at an operating point, so the
+* tracking load is drawn as a transmission gate and the top plates' 4.95 pF.
+xtrack_n out2 VDD top2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrack_p out2 0 top2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xtop2 top2 0 sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 MF=1
+vdummy dummy 0 0 ac 1
+rdummy dummy 0 1k
 
 .control
 set filetype = ascii
 noise v(current) ianode dec 20 1 10g 1
 setplot noise1
 write noise_front_end.raw
-noise v(out2) vref dec 20 1 10g 1
+noise v(out2) vdummy dec 20 1 10g 1
 setplot noise3
 write noise_integrator.raw
 echo "window = $&window" > noise_settings.txt

@@ -123,12 +123,13 @@ xcff    sum g12 sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1
 * minimum switch, little injection into g12
 xbst_sw g12 phr v12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* 30 uA at rest in weak inversion, about 0.2 mA with sum 0.1 V high. M13
-* cascodes it, so out keeps its output resistance.
-xm12    d12 g12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xm13    out vbc d12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 60 uA at rest in weak inversion. The first 2 ns of a 5 ns pulse outrun the
+* OTA, so the rest current sets how far sum rises (91 mV at 16 pC, against
+* 140 mV with 30 uA). M13 cascodes it, so out keeps its output resistance.
+xm12    d12 g12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xm13    out vbc d12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* booster bias, 5 uA branches from ib. M12r is one sixth of M12, vbc
+* booster bias, 5 uA branches from ib. M12r is one twelfth of M12, vbc
 * leaves M12 0.3 V of drain at rest.
 xbn1    bp  ib  VSS VSS sky130_fd_pr__nfet_01v8     L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp1    bp  bp  VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
