@@ -79,8 +79,10 @@ the bench or run that covers it. Bench names are those of
      - At ss_cold a plain Rc keeps 0.2 V of drop, loop gain falls to about 5
        and M2's gate has no swing left for the 3 mA peak.
      - Serious
-     - M1 gets a current source beside Rc, M2 is sized for the peak at
-       ss_cold, and x is held by a regulated mirror input.
+     - M1 gets a current source beside Rc and M2 is sized for the peak at
+       ss_cold. The first cut holds x one NMOS VGS above the mirror gate
+       instead of at the summing level, so M2 keeps 0.12 to 0.15 V of drain
+       margin at the peak, short of the plan's 0.25 V.
      - ``conv_zin`` and ``fe_gain`` at ss_cold, 5 ns pulse
    * - M1
      - A 10 times full-scale pulse pulls the anode below VSS.
