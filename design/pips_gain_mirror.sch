@@ -76,19 +76,22 @@ C {sky130_fd_pr/res_generic_m1.sym} 1300 0 0 0 {name=RW W=1 L=1 model=res_generi
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l39 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l40 sig_type=std_logic lab=g}
 T {metal link: loop break point for the return-ratio bench} 1340 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l42 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l43 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {input, 96 units; unit W/L 8/1: 0.43 V of overdrive at 31 uA, ss_cold} 1540 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input, 96 units; unit W/L 12/1.5: overdrive of the 8/1 cut at 31 uA, ss_cold} 1540 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l46 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l47 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {output, 6 fixed units: 1/16 at code 0} 1940 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L is 1.5 for output resistance. sum rises about 90 mV at a 5 ns full-scale peak,} 1540 -200 0 0 0.25 0.25 {}
+T {and with L 1 that put 16 pC in 5 ns 5 LSB below 16 pC in 10 ns. L 2 at the same} 1540 -170 0 0 0.25 0.25 {}
+T {W/L quadruples the gate charge and the mirror tail outlasts the window.} 1540 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=gs0}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l51 sig_type=std_logic lab=sum}
@@ -109,7 +112,7 @@ C {devices/lab_pin.sym} 2530 450 0 0 {name=l62 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 2570 480 0 0 {name=l63 sig_type=std_logic lab=gs0}
 C {devices/lab_pin.sym} 2570 450 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {1 switched unit} 2340 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l66 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l67 sig_type=std_logic lab=sum}
@@ -130,7 +133,7 @@ C {devices/lab_pin.sym} 2930 450 0 0 {name=l78 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2970 480 0 0 {name=l79 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 2970 450 0 0 {name=l80 sig_type=std_logic lab=VDD}
 T {2 switched units} 2740 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l82 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l83 sig_type=std_logic lab=sum}
@@ -151,7 +154,7 @@ C {devices/lab_pin.sym} 3330 450 0 0 {name=l94 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 3370 480 0 0 {name=l95 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 3370 450 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {4 switched units} 3140 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] W=12 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l98 sig_type=std_logic lab=gs3}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l99 sig_type=std_logic lab=sum}

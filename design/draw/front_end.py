@@ -90,14 +90,17 @@ def mirror():
              {"P": "gd", "M": "g"})
     s.note(1340, -20, "metal link: loop break point for the return-ratio bench")
 
-    fet(s, "pfet", 1600, 0, "MI[95:0]", 8, 1, {"S": "VDD", "G": "g", "D": "x", "B": "VDD"})
-    s.note(1540, -80, "input, 96 units; unit W/L 8/1: 0.43 V of overdrive at 31 uA, ss_cold")
-    fet(s, "pfet", 2000, 0, "MO[5:0]", 8, 1, {"S": "VDD", "G": "g", "D": "sum", "B": "VDD"})
+    fet(s, "pfet", 1600, 0, "MI[95:0]", 12, 1.5, {"S": "VDD", "G": "g", "D": "x", "B": "VDD"})
+    s.note(1540, -80, "input, 96 units; unit W/L 12/1.5: overdrive of the 8/1 cut at 31 uA, ss_cold")
+    fet(s, "pfet", 2000, 0, "MO[5:0]", 12, 1.5, {"S": "VDD", "G": "g", "D": "sum", "B": "VDD"})
     s.note(1940, -80, "output, 6 fixed units: 1/16 at code 0")
+    s.note(1540, -200, "L is 1.5 for output resistance. sum rises about 90 mV at a 5 ns full-scale peak,")
+    s.note(1540, -170, "and with L 1 that put 16 pC in 5 ns 5 LSB below 16 pC in 10 ns. L 2 at the same")
+    s.note(1540, -140, "W/L quadruples the gate charge and the mirror tail outlasts the window.")
     for k in range(4):
         x0 = 2400 + 400 * k
         name = "MW0" if k == 0 else f"MW{k}[{2 ** k - 1}:0]"
-        fet(s, "pfet", x0, 0, name, 8, 1, {"S": "VDD", "G": f"gs{k}", "D": "sum", "B": "VDD"})
+        fet(s, "pfet", x0, 0, name, 12, 1.5, {"S": "VDD", "G": f"gs{k}", "D": "sum", "B": "VDD"})
         fet(s, "nfet", x0, 250, f"MTN{k}", 1, 0.15, {"D": "g", "G": f"g{k}", "S": f"gs{k}", "B": "VSS"})
         fet(s, "pfet", x0 + 150, 250, f"MTP{k}", 1, 0.15, {"S": "g", "G": f"g{k}_b", "D": f"gs{k}", "B": "VDD"})
         fet(s, "pfet", x0 + 150, 450, f"MTU{k}", 1, 0.15, {"S": "VDD", "G": f"g{k}", "D": f"gs{k}", "B": "VDD"})
