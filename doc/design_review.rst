@@ -132,7 +132,9 @@ the bench or run that covers it. Bench names are those of
      - Serious
      - The cancel sink is derived from the same bias as I_B and I_P, and a
        row holds the zero-charge code three pedestal sigmas above 0.
-     - ``pedestal_margin`` (``conv8.zero_code`` at every corner)
+     - ``pedestal_margin`` (``conv8.zero_code`` at every corner; met at 15 to
+       48 codes, but the ss_cold figure is read during the level-shift
+       recharge after enable, which is still open and listed)
    * - S3
      - The OTA integrates the pulse with neither the DAC nor the hold
        capacitor on its output, so a margin taken with the DAC load can

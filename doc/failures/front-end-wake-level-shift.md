@@ -21,3 +21,11 @@ With an RC of about 0.5 us the current was 891 nA 1.5 us after enable. With abou
 2 us it was 965 nA at 1.5 us and 980.8 nA at 2 us. After a 1 us power-down, the RC
 has not discharged and the boost is cut short (582 nA 1 us after wake). The boost
 must be reset quickly on power-down before it can be kept.
+
+The same recharge is what conv8 reads at ss_cold (the signoff run of this landing,
+-41.5 % against -20 %). A probe copy of that bench (the same deck with x, the anode,
+the summing node and the integrator output saved) shows x and the anode together at
+0.45 V at the first conversion, 1.9 us after enable, and 0.52 V at the 8 pC one,
+rising about 0.12 V/us, so M2 has no drain voltage and the conveyor has not yet
+reached its operating point when the charge arrives. The summing node itself sits at
+0.906 V. The fix is the one above; it is still open and listed.

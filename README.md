@@ -1,0 +1,131 @@
+# pipscint
+
+pipscint is a 10-bit readout channel for one anode of a multi-anode
+photomultiplier, in SKY130 at 1.8 V. It turns a 5 to 10 ns anode pulse of 1 to
+100 photoelectrons (16 pC full scale at unity gain) into a code within 1 us.
+The anode current enters a super common-gate current conveyor, whose common-gate
+device M2 sits inside the loop of a common-source amplifier, so the anode sees a
+low and resistive impedance with 10 to 50 pF of detector capacitance beside it.
+M2's bias is returned at its drain by a matched source, and only the signal and
+a small idle current reach one PMOS unit array that divides by 16 and applies
+the 4-bit gain (1 + code/6). A gated integrator on a folded-cascode OTA collects
+the charge on a 1.5 pF MIM capacitor, and a 10-bit top-plate-sampling MIM DAC
+with a StrongARM comparator converts it by successive approximation against the
+start level held at release. A beta-multiplier reference biases every block,
+and the conversion control is synthesisable SystemVerilog, co-simulated in
+ngspice through d_cosim.
+
+```
+                 I_P (no signal)                       vref (board)
+                    |                                     |
+ anode --+--[M2]--x-+--[gain mirror (6+code)/96]--sum--[integrator]--out--[DAC + StrongARM]--code[9:0]
+         |    ^                    g[3:0]          |     C_INT 1.5 pF          |       ^
+       C_DET [M1, Rc]                              |   start level --vhold-----+       |
+        I_B sink                                cancel                        [pips_ctrl]
+                 bias: [pips_reference] <- en              clk trig en gain -> logic
+```
+
+## 1. Results
+
+The table below is copied from `spec/table.md` of the `signoff run
+signoff/pipscint.toml` made for this landing (2026-12-23, signoff 1.6c). Every figure comes from the
+schematic (no block is drawn yet), at the corners of the locked limits; the
+whole-channel rows run every analog block on transistors with the logic in
+d_cosim. Rows not yet met are on the pending list (section 4).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| charge gain of conveyor and gain mirror at 8 pC, unity code, before trim, against 1/16 | at least -3, at most 3 | -3.2967 | % | ss_hot | -3.2967 | -0.29686 | missed on the schematic |
+| conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 214.06 | ohm | ss_hot cdet=10p | 105.36 | 214.06 | missed on the schematic |
+| conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 37.133 | deg | ss_hot cdet=50p | 37.133 | 135.15 | missed on the schematic |
+| smallest gain step between adjacent codes, as a share of the ideal step of 1/6 (every code monotonic) | at least 0.001 | 0.99971 |  | ff_hot | 0.99971 | 0.99996 | met on the schematic |
+| six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 0.4762 | LSB | tt | 0.4762 | 0.4762 | met on the schematic |
+| 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | -41.477 | % | ss_cold | -41.477 | 16.438 | missed on the schematic |
+| enable to the end of the first conversion within 1 LSB of settled | at most 3 | 3.3175 | us | tt | 2.7237 | 3.3175 | missed on the schematic |
+| enable to the end of the first conversion within 1 LSB of settled (stretch) | at most 1 | 3.3175 | us | tt | 2.7237 | 3.3175 | missed on the schematic (stretch) |
+| first conversion after enable, and after enable dropped during a conversion, against the settled code of the same charge | at most 1 | 46 | LSB | ff_cold | 5 | 46 | missed on the schematic |
+| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 4.1072 | LSB | tt, sigma of 30 samples | 4.1072 | 4.1072 | met on the schematic |
+| input-referred noise before quantization, 30 pF anode, estimated from .noise | at most 4 | 8.4493 | fC | tt | 8.4493 | 8.4493 | missed on the schematic |
+| supply power converting at 1 MS/s | at most 2.5 | 1.3114 | mW | tt | 1.3114 | 1.3114 | met on the schematic |
+| supply current powered down | at most 5 | 0.034176 | uA | ff_hot | 0.034176 | 0.034176 | met on the schematic |
+| integrator OTA phase margin in its least stable connection, loaded by the DAC | at least 60 | 68.458 | deg | ff_cold | 68.458 | 72.969 | met on the schematic |
+| time after the supply settles until the reference current exceeds half its typical value, worst of a 10 us and a 1 ms ramp from zero | at most 10 | 0.05479 | us | ss_hot | 0.023 | 0.05479 | met on the schematic |
+| integral nonlinearity over 1 to 100 photoelectrons, model | at most 1.5 |  | LSB |  |  |  | not measured |
+| integral nonlinearity over 1 to 100 photoelectrons, model (stretch) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| model against transistors on the 8 pC code | at most 2 |  | LSB |  |  |  | not measured |
+| self-checking logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| zero-charge code, untrimmed, at least three pedestal sigmas (3 x 5 LSB) above code 0, so the first photoelectron is not lost | at least 15 | 15 | code | ff_cold | 15 | 48 | met on the schematic |
+| phase margin of the loop that holds x at the summing-node level, at mirror currents of 4 uA, 0.3 mA and 3 mA | at least 50 | 68.798 | deg | ss_hot | 68.798 | 103.12 | met on the schematic |
+| converter alone, known levels through the conversion control: worst code residual from the straight-line fit | at most 1 | 0.59463 | LSB | ff_cold | 0.22935 | 0.59463 | met on the schematic |
+| first conversion after enable, and after en dropped during a conversion, at gain code 15, against the settled code | at most 1 | 143 | LSB | ss_cold | 4 | 143 | missed on the schematic |
+| enable to the end of the first conversion within 1 LSB of settled, at gain code 15 | at most 3 | 3.3175 | us | tt | 3.3175 | 3.3175 | missed on the schematic |
+
+## 2. Use
+
+Two commands set up and run everything on a machine with the tools below.
+
+| command        | what it does                                                                 |
+|----------------|------------------------------------------------------------------------------|
+| `make convert` | builds the netlists and the logic, converts one 8 pC pulse at tt, prints `code` |
+| `make check`   | runs the tests (pytest), then `signoff run` on each configuration in `signoff/` |
+
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (its `ivlng`
+libraries), xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+pytest and matplotlib (installed by `make setup`), and `signoff`, the sign-off
+tool that judges every figure against the locked limits. Only a verdict of
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands
+on `signoff/pending` with its reason.
+
+## 3. Interface
+
+The channel's ports are listed below (`design/pipscint.spice`).
+
+| signal        | direction | domain         | description                                                 |
+|---------------|-----------|----------------|-------------------------------------------------------------|
+| `anode`       | in        | analog current | PMT anode; the pulse pulls current out of this node        |
+| `vref`        | in        | analog, 0.712 V | DAC reference from the board; sets the scale (trim)        |
+| `clk`         | in        | 32 MHz         | conversion clock, gated by `en` at the input               |
+| `rst_n`       | in        | async          | reset of the control, active low                           |
+| `en`          | in        | async          | enable; low powers the channel down and resets the sequence |
+| `trig`        | in        | `clk`          | opens the window on the first rising edge that samples it high |
+| `g3`..`g0`    | in        | `clk`          | gain code, gain 1 + code/6; loaded outside the window      |
+| `code9`..`code0` | out    | `clk`          | conversion result, registered 17 cycles after the window opens |
+| `valid`       | out       | `clk`          | high for the one cycle in which a new code is registered   |
+| `ready`       | out       | `clk`          | high once the wake count (48 cycles) has passed after `en` |
+| `VDD`, `VSS`  | supply    |                | 1.7 to 1.9 V                                                |
+
+The sequence, in clock cycles from the edge that opens the window, is given
+below. The anode pulse must begin 0 to 40 ns after that edge, and a new gain
+code must be stable two cycles before `trig`.
+
+| cycles | integrator                 | DAC and comparator                        |
+|--------|----------------------------|-------------------------------------------|
+| idle   | reset, start level tracked | top plates track, bottom plates at VSS    |
+| 0-3    | integrating                | top plates disconnected                   |
+| 4-5    | integrating                | top plates track the integrator output    |
+| 6      | held                       | top plates sampled                        |
+| 7-16   | reset                      | one bit a cycle, MSB first                |
+| 17     | reset                      | code registered, `valid` high             |
+
+## 4. Open items
+
+`signoff/pending` lists every row that is not met, with its figure and reason,
+and every part of the specification not built yet: the drawn and extracted
+front end, the Python model of errors and noise, the OpenROAD flow of the
+logic, the synthesized logic in the power and sleep benches, three of the four
+planted faults, and the make targets outside CI. `make check` prints the list.
+
+## 5. Layout of the repository
+
+| folder      | holds                                                                 |
+|-------------|-----------------------------------------------------------------------|
+| `design/`   | xschem leaf cells, the SPICE levels above them, `draw/` (the scripts that draw the schematics) |
+| `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
+| `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/` |
+| `signoff/`  | `pipscint.toml`, the locked limits, `pending`                         |
+| `doc/`      | `design_review.rst`, `failures/`                                      |
+| `tests/`    | pytest of the measurement scripts, `faults/` (planted patches)        |
