@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
-#  sheet.py   xschem writer of the converter cells
+#  sheet.py   xschem writer of the leaf cells
 # ----------------------------------------------------------------------------
-"""Small helper to write xschem schematics as text."""
+"""Small helper to write xschem schematics as text; every drawing script uses it."""
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+# fet kinds: n, p and their low-threshold versions nl, pl
+FET_MODEL = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}
 
 
 class Sheet:
@@ -24,11 +27,11 @@ class Sheet:
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
     def fet(self, kind, name, x, y, w, l, nf, d, g, s, b):
-        sym = "nfet_01v8" if kind == "n" else "pfet_01v8"
+        sym = FET_MODEL[kind]
         self.lines.append(
             f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult=1 "
             f"model={sym} spiceprefix=X}}")
-        top, bottom = (d, s) if kind == "n" else (s, d)
+        top, bottom = (d, s) if kind.startswith("n") else (s, d)
         self.label(x + 20, y - 30, top, right=True)
         self.label(x - 20, y, g)
         self.label(x + 20, y, b, right=True)
@@ -38,6 +41,23 @@ class Sheet:
         self.lines.append(
             f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} MF=1 "
             f"model=cap_mim_m3_1 spiceprefix=X}}")
+        self.label(x, y - 30, top, right=True)
+        self.label(x, y + 30, bottom, right=True)
+
+    def res(self, name, x, y, w, l, top, bottom, body="VSS"):
+        """High-resistance poly resistor; its body is the substrate."""
+        self.lines.append(
+            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} "
+            f"model=res_high_po spiceprefix=X mult=1}}")
+        self.label(x, y - 30, top, right=True)
+        self.label(x - 20, y, body)
+        self.label(x, y + 30, bottom, right=True)
+
+    def metal(self, name, x, y, w, l, top, bottom):
+        """Metal-1 link, a node that a bench can break."""
+        self.lines.append(
+            f"C {{sky130_fd_pr/res_generic_m1.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} "
+            f"model=res_generic_m1 mult=1}}")
         self.label(x, y - 30, top, right=True)
         self.label(x, y + 30, bottom, right=True)
 
