@@ -18,7 +18,6 @@ all: netlists rtl
 # Python packages of the benches' scripts and tests
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
-	mkdir -p $(HOME)/.xschem
 
 # ============================================================================
 #  Leaf cells from xschem

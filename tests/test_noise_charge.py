@@ -92,13 +92,14 @@ def test_truncated_raw_fails(tmp_path):
         noise_charge.read_raw(tmp_path / "a.raw")
 
 
-def make_run(tmp_path, gain=1 / 16, settings=True):
-    front = {
-        "frequency": FREQUENCY,
-        "inoise_spectrum": np.full(FREQUENCY.size, 1e-12),
-        "onoise_spectrum": np.full(FREQUENCY.size, gain * 1e-12),
-        "onoise.m.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, gain * 1e-12),
-    }
+def make_run(tmp_path, gain=1 / 16, settings=True, front=None):
+    if front is None:
+        front = {
+            "frequency": FREQUENCY,
+            "inoise_spectrum": np.full(FREQUENCY.size, 1e-12),
+            "onoise_spectrum": np.full(FREQUENCY.size, gain * 1e-12),
+            "onoise.m.xconveyor.xm1.msky130_fd_pr__nfet_01v8": np.full(FREQUENCY.size, gain * 1e-12),
+        }
     write_raw(tmp_path / "noise_front_end.raw", front)
     write_raw(tmp_path / "noise_integrator.raw",
               {"frequency": FREQUENCY, "onoise_spectrum": np.full(FREQUENCY.size, 1e-15)})
@@ -121,27 +122,21 @@ def test_script_totals(tmp_path):
     assert result.returncode == 0, result.stderr
     front = math.sqrt(1e-24 * 187.5e-9 / 2) * 1e15
     assert figure(result.stdout, "front_end_fc") == pytest.approx(front, rel=0.03)
-
-
-def test_front_end_is_referred_by_the_low_frequency_gain(tmp_path):
-    # The input-referred density rises where the gain rolls off; that must not count.
-    frequency = FREQUENCY
-    gain = (1 / 16) / np.sqrt(1 + (frequency / 50e6) ** 2)
-    output = np.full(frequency.size, 1e-12 / 16)
-    front = {"frequency": frequency, "inoise_spectrum": output / gain, "onoise_spectrum": output}
-    write_raw(tmp_path / "noise_front_end.raw", front)
-    write_raw(tmp_path / "noise_integrator.raw",
-              {"frequency": frequency, "onoise_spectrum": np.full(frequency.size, 1e-15)})
-    (tmp_path / "noise_settings.txt").write_text("window = 187.5e-9\nc_int = 1.5e-12\nc_hold = 4e-12\nc_dac = 4.3e-12\n")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
-    result = subprocess.run([sys.executable, SCRIPT, "noise_settings.txt"], capture_output=True, text=True, env=env)
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "front_end_fc") == pytest.approx(math.sqrt(1e-24 * 187.5e-9 / 2) * 1e15, rel=0.03)
     ktc_hold = noise_charge.ktc_voltage(4e-12, 27) * 1.5e-12 * 16 * 1e15
     assert figure(result.stdout, "ktc_hold_fc") == pytest.approx(ktc_hold, rel=0.01)
     parts = ["front_end_fc", "integrator_fc", "ktc_c_int_fc", "ktc_hold_fc", "ktc_dac_fc"]
     total = math.sqrt(sum(figure(result.stdout, name) ** 2 for name in parts))
     assert figure(result.stdout, "qn_fc") == pytest.approx(total, rel=1e-3)
+
+
+def test_front_end_is_referred_by_the_low_frequency_gain(tmp_path):
+    # The input-referred density rises where the gain rolls off; that must not count.
+    gain = (1 / 16) / np.sqrt(1 + (FREQUENCY / 50e6) ** 2)
+    output = np.full(FREQUENCY.size, 1e-12 / 16)
+    front = {"frequency": FREQUENCY, "inoise_spectrum": output / gain, "onoise_spectrum": output}
+    result = make_run(tmp_path, front=front)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "front_end_fc") == pytest.approx(math.sqrt(1e-24 * 187.5e-9 / 2) * 1e15, rel=0.03)
 
 
 def test_script_refers_by_the_measured_gain(tmp_path):
