@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup schematics netlists rtl test check signoff convert clean
+.PHONY: all setup netlists rtl test check signoff convert clean
 
 all: netlists rtl
 
@@ -24,10 +24,6 @@ setup:
 # ============================================================================
 
 netlists: $(NETLISTS)
-
-# The schematics are drawn by scripts; each names its script in a note.
-schematics:
-	$(PYTHON) design/draw/draw.py
 
 # Parallel runs need an undo buffer in memory, or some exit 1 with no netlist.
 build/netlist/%.spice: design/%.sch | build/netlist $(HOME)/.xschem

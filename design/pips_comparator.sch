@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/comparator.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 T {------------------------------------------------------------
 pips_comparator.sch   StrongARM comparator with SR latch
 ------------------------------------------------------------} -600 -900 0 0 0.4 0.4 {}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/front_end.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -720 0 0 {name=p3 lab=anode}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/dac.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 T {------------------------------------------------------------
 pips_dac.sch   10-bit MIM DAC with top-plate sampling
 ------------------------------------------------------------} -900 -1200 0 0 0.4 0.4 {}

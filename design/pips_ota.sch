@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/ota.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 T {------------------------------------------------------------
 pips_ota.sch   folded-cascode OTA of the gated integrator
 ------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}

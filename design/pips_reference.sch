@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/reference.py: edit the script, then make schematics} -400 -1000 0 0 0.3 0.3 {}
 T {------------------------------------------------------------
 pips_reference.sch   beta-multiplier bias reference with start-up
 ------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}

@@ -123,7 +123,7 @@ planted faults, and the make targets outside CI. `make check` prints the list.
 
 | folder      | holds                                                                 |
 |-------------|-----------------------------------------------------------------------|
-| `design/`   | xschem leaf cells, the SPICE levels above them, `draw/` (the scripts that draw the schematics) |
+| `design/`   | xschem leaf cells (the sources, edited in xschem) and the SPICE levels above them |
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
 | `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/` |
 | `signoff/`  | `pipscint.toml`, the locked limits, `pending`                         |
