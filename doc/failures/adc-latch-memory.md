@@ -1,8 +1,10 @@
 # Comparator repeated its previous decision
 
 The first comparator drove its SR latch (two kit nand2 cells) straight from the
-StrongARM outputs x and y. In a scratch deck of the comparator alone at tt, with
-the input alternating between +0.3 mV and -0.3 mV, it returned outp high every time.
+StrongARM outputs x and y. In a deck of the comparator alone at tt, with the input
+alternating between +0.3 mV and -0.3 mV, it returned outp high every time. That
+deck was not committed. The committed bench that covers the case is adc_static,
+whose known levels step through every code at each corner.
 
 A nand2 input loads its node differently depending on the level at its other
 input, so the latch state made one StrongARM output heavier than the other. The

@@ -10,6 +10,6 @@ The cause is the pole at M2's gate: with M2 and the source device on that
 node, Rc C_g2 sat close to the loop's crossover, and a low Rc to VDD would
 have drawn 150 uA or more. Rc is now 3.6 kohm in series with a 10 pF MIM
 capacitor, so it sets the loop gain (gm1 Rc near 8) at signal frequencies and
-draws no DC current; the PMOS source carries all of M1's current. The scratch
-run of fe_gain at tt (8 pC, 5 ns) went from +5.7 % to -0.2 %, and conv_loop
+draws no DC current; the PMOS source carries all of M1's current. A run of
+fe_gain at tt (8 pC, 5 ns) went from +5.7 % to -0.2 %, and conv_loop
 gives at least 82 degrees at tt.

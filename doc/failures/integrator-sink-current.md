@@ -12,4 +12,6 @@ The integrator now has a sink booster: an LVT NMOS whose gate is set to its
 Its current grows exponentially while sum is high. With it, sum rises by
 132 mV at tt and 151 mV at ss_cold, still above the 50 mV aimed for. The
 integrator's charge error stays at -0.13 to -0.21 % from 0.1 to 1.0 pC.
-Shown by scratch transients at tt and ss_cold.
+Shown by transients at tt and ss_cold in decks that were not committed. The
+committed benches that cover the case are conv6 at tt (16 pC in 5 ns) and
+fe_gain_full_scale for the front end's part.
