@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup netlists rtl test check signoff convert clean
+.PHONY: all setup netlists rtl test check signoff convert overrange gain-change crossings clean
 
 all: netlists rtl
 
@@ -63,6 +63,30 @@ check: test signoff
 
 convert: setup all
 	signoff sim signoff/pipscint.toml convert --corner tt
+
+# ============================================================================
+#  Runs outside CI, recorded in doc/out_of_ci.rst
+# ============================================================================
+
+CORNER ?= tt
+
+overrange: setup all
+	signoff sim signoff/pipscint.toml overrange --corner $(CORNER)
+
+gain-change: setup all
+	signoff sim signoff/pipscint.toml gain_change --corner $(CORNER)
+
+# Each block's shortest bench at the corners that cross supply, temperature
+# and passives against the transistors
+CROSSINGS := ss_cold ff_hot_1v7 ff_passives_high ss_passives_low
+
+crossings: setup all
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in ref_start gain_codes fe_gain ota_loop adc_static; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner || status=1; done; \
+	  for bench in conv_zin conv_loop; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --at cdet=10p,50p || status=1; done; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -3,29 +3,11 @@
 * ----------------------------------------------------------------------------
 *
 * The deck sets vref_v and cdet, drives en, rst_n, trig and g3..g0, and pulls
-* the anode pulse out of node anode. Clock edges: 10 ns + n x 31.25 ns.
+* the anode pulse out of node anode.
 
-.include design/pips_integrator.spice
-.include design/pips_adc.spice
-.include design/pipscint.spice
+.include benches/fixture.spice
 
-.model pips_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pips_ctrl.vvp"]
-
-.param period = 31.25n
-
-* Supply
-vdd VDD 0 {vdd}
-
-* Clock through a kit buffer on the bench's own supply, so its current is not the channel's
-vdd_bench VDD_BENCH 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
 xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
-
-* Reference voltage with its board decoupling
-vref vref_source 0 {vref_v}
-rref vref_source vref_board 10
-cref vref_board 0 1n
-rref_bond vref_board vref 2
 
 * Detector capacitance beside the anode
 cdet anode 0 {cdet}

@@ -7,50 +7,83 @@
 * 52nd edge after en rises (two synchronizer stages, 48 wake cycles, ready),
 * and each later one 19 cycles on.
 
-.include benches/channel.spice
+.include benches/fixture.spice
 
 .param vref_v = 0.712
 .param cdet   = 30p
 .param width  = 5n
 
-* en rises before edge 0, falls in the SAR of the fourth conversion (edge 108
-* plus 8.5 cycles), and rises again before edge 148.
+* en rises before edge 0, falls in the SAR of the fifth conversion (edge 127
+* plus 8.5 cycles), and rises again before edge 167.
 .param t_enable  = 5n
-.param t_drop    = {10n + 116.5 * period}
-.param t_return  = {10n + 148 * period - 5n}
+.param t_drop    = {10n + 135.5 * period}
+.param t_return  = {10n + 167 * period - 5n}
 .param edge_one  = 51
-.param edge_back = 199
+.param edge_back = 218
 
-.csparam t_enable  = {t_enable}
-.csparam period    = {period}
-.csparam vdd       = {vdd}
-.csparam edge_one  = {edge_one}
-.csparam edge_back = {edge_back}
+* The settled code comes from two conversions more than 20 us after en
+* returns. trig falls once the window after the return is open, and the clock
+* stops in between with the channel idle, so the wait costs few time steps.
+* Every switch falls in the clock's low half.
+.param edge_pause   = 238
+.param edge_settled = 810
+.param t_trig_low = {10n + (edge_back + 0.75) * period}
+.param t_pause    = {10n + (edge_pause + 0.75) * period}
+.param t_resume   = {10n + (edge_settled - 0.25) * period}
+
+.csparam t_enable     = {t_enable}
+.csparam t_return     = {t_return}
+.csparam period       = {period}
+.csparam vdd          = {vdd}
+.csparam edge_one     = {edge_one}
+.csparam edge_back    = {edge_back}
+.csparam edge_settled = {edge_settled}
+
+vclk_run clk_run 0 pwl(0 {vdd} {t_pause} {vdd} {t_pause + 0.5n} 0 {t_resume} 0 {t_resume + 0.5n} {vdd})
+xclk_driver clk_source clk_run 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__and2_4
+
+cdet anode 0 {cdet}
+xdut anode vref clk rst_n en trig g3 g2 g1 g0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready VDD 0 pipscint
 
 ven en 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd}
 +            {t_drop} {vdd} {t_drop + 0.5n} 0 {t_return} 0 {t_return + 0.5n} {vdd})
 vrst_n rst_n 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd})
-vtrig  trig  0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd})
+vtrig  trig  0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd} {t_trig_low} {vdd} {t_trig_low + 0.5n} 0
++                  {t_resume} 0 {t_resume + 0.5n} {vdd})
 vg3 g3 0 {level_g3}
 vg2 g2 0 {level_g2}
 vg1 g1 0 {level_g1}
 vg0 g0 0 {level_g0}
 
-* A pulse 10 ns into every window, the dropped one included
+* ============================================================================
+*  A pulse 10 ns into every window
+* ============================================================================
+* The woken conversions, the dropped one, the first after en returns, and the
+* two settled ones
+
 .param t_pulse0 = {10n + (edge_one + 0)  * period + 10n}
 .param t_pulse1 = {10n + (edge_one + 19) * period + 10n}
 .param t_pulse2 = {10n + (edge_one + 38) * period + 10n}
 .param t_pulse3 = {10n + (edge_one + 57) * period + 10n}
-.param t_pulse4 = {10n + edge_back * period + 10n}
-ipulse0 anode 0 pwl(0 0 {t_pulse0} 0 {t_pulse0 + 1n} {charge/width} {t_pulse0 + width} {charge/width} {t_pulse0 + width + 1n} 0)
-ipulse1 anode 0 pwl(0 0 {t_pulse1} 0 {t_pulse1 + 1n} {charge/width} {t_pulse1 + width} {charge/width} {t_pulse1 + width + 1n} 0)
-ipulse2 anode 0 pwl(0 0 {t_pulse2} 0 {t_pulse2 + 1n} {charge/width} {t_pulse2 + width} {charge/width} {t_pulse2 + width + 1n} 0)
-ipulse3 anode 0 pwl(0 0 {t_pulse3} 0 {t_pulse3 + 1n} {charge/width} {t_pulse3 + width} {charge/width} {t_pulse3 + width + 1n} 0)
-ipulse4 anode 0 pwl(0 0 {t_pulse4} 0 {t_pulse4 + 1n} {charge/width} {t_pulse4 + width} {charge/width} {t_pulse4 + width + 1n} 0)
+.param t_pulse4 = {10n + (edge_one + 76) * period + 10n}
+.param t_pulse5 = {10n + edge_back * period + 10n}
+.param t_pulse6 = {10n + edge_settled * period + 10n}
+.param t_pulse7 = {10n + (edge_settled + 19) * period + 10n}
+.param current  = {charge/width}
+ipulse anode 0 pwl(0 0
++ {t_pulse0} 0 {t_pulse0 + 1n} {current} {t_pulse0 + width} {current} {t_pulse0 + width + 1n} 0
++ {t_pulse1} 0 {t_pulse1 + 1n} {current} {t_pulse1 + width} {current} {t_pulse1 + width + 1n} 0
++ {t_pulse2} 0 {t_pulse2 + 1n} {current} {t_pulse2 + width} {current} {t_pulse2 + width + 1n} 0
++ {t_pulse3} 0 {t_pulse3 + 1n} {current} {t_pulse3 + width} {current} {t_pulse3 + width + 1n} 0
++ {t_pulse4} 0 {t_pulse4 + 1n} {current} {t_pulse4 + width} {current} {t_pulse4 + width + 1n} 0
++ {t_pulse5} 0 {t_pulse5 + 1n} {current} {t_pulse5 + width} {current} {t_pulse5 + width + 1n} 0
++ {t_pulse6} 0 {t_pulse6 + 1n} {current} {t_pulse6 + width} {current} {t_pulse6 + width + 1n} 0
++ {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0)
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let t_stop = 10n + (edge_back + 18) * period
+let t_stop = 10n + (edge_settled + 19 + 18) * period
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
@@ -58,41 +91,75 @@ let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt ha
 +        + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half)
 +        + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
 
-* Codes of the first three conversions and of the first after the drop
-let t_read0 = 10n + (edge_one + 17.5) * period
-let t_read1 = t_read0 + 19 * period
-let t_read2 = t_read0 + 38 * period
-let t_read_back = 10n + (edge_back + 17.5) * period
-meas tran first find code at=$&t_read0
-meas tran second find code at=$&t_read1
-meas tran settled find code at=$&t_read2
-meas tran back find code at=$&t_read_back
-meas tran valid0 find v(valid) at=$&t_read0
-meas tran valid1 find v(valid) at=$&t_read1
-meas tran valid2 find v(valid) at=$&t_read2
-meas tran valid_back find v(valid) at=$&t_read_back
-let all_valid = (valid0 gt half) * (valid1 gt half) * (valid2 gt half) * (valid_back gt half)
+* ============================================================================
+*  Codes
+* ============================================================================
+* Windows open at edge_one + 19 k (k = 0 to 3 before the drop), edge_back,
+* edge_settled and edge_settled + 19; each code is read half a cycle after
+* its registering edge, 17 cycles on.
 
-* The conversion 3 us after enable is taken as settled; the second is checked against it too
-if all_valid > 0
-  let error_first = abs(first - settled)
-  let error_second = abs(second - settled)
-  let error_back = abs(back - settled)
-  let first_err = max(error_first, error_back)
-  let wake_time = (t_read2 - 0.5 * period - t_enable) * 1e6
-  if error_second <= 1
-    let wake_time = (t_read1 - 0.5 * period - t_enable) * 1e6
-  end
-  if error_first <= 1
-    let wake_time = (t_read0 - 0.5 * period - t_enable) * 1e6
-  end
-  echo "code_first = $&first"
-  echo "code_second = $&second"
-  echo "code_settled = $&settled"
-  echo "code_back = $&back"
-  echo "first_err_lsb = $&first_err"
-  echo "wake_us = $&wake_time"
-else
+let edges = vector(7)
+let edges[0] = edge_one
+let edges[1] = edge_one + 19
+let edges[2] = edge_one + 38
+let edges[3] = edge_one + 57
+let edges[4] = edge_back
+let edges[5] = edge_settled
+let edges[6] = edge_settled + 19
+let codes = vector(7)
+let valid_all = 1
+let index = 0
+while index < 7
+  let t_read = 10n + (edges[index] + 17.5) * period
+  meas tran code_read find code at=$&t_read
+  meas tran valid_read find v(valid) at=$&t_read
+  let codes[index] = code_read
+  let valid_all = valid_all * (valid_read gt half)
+  let index = index + 1
+end
+
+* ============================================================================
+*  Figures
+* ============================================================================
+* No figure is given unless both settled conversions agree within 1 LSB.
+
+let settled = codes[6]
+let settled_spread = abs(codes[6] - codes[5])
+if valid_all < 0.5
   echo "wake: a conversion did not raise valid where expected"
+else
+  if settled_spread > 1
+    echo "wake: the settled conversions differ by $&settled_spread LSB, so no figure is given"
+  else
+    let error = abs(codes - settled)
+    let first_err = max(error[0], error[4])
+    let code_first = codes[0]
+    let code_fourth = codes[3]
+    let code_back = codes[4]
+    echo "code_first = $&code_first"
+    echo "code_fourth = $&code_fourth"
+    echo "code_back = $&code_back"
+    echo "code_settled = $&settled"
+    echo "settled_spread_lsb = $&settled_spread"
+    echo "first_err_lsb = $&first_err"
+
+    * Earliest woken conversion from which every later one is within 1 LSB
+    let first_good = 4
+    let index = 3
+    while index >= 0
+      if error[index] > 1
+        break
+      end
+      let first_good = index
+      let index = index - 1
+    end
+    if first_good < 4
+      let wake_time = (10n + (edges[first_good] + 17) * period - t_enable) * 1e6
+      echo "wake_us = $&wake_time"
+    else
+      let late_err = error[3]
+      echo "wake: the fourth conversion is still $&late_err LSB from settled, so no wake time is given"
+    end
+  end
 end
 .endc
