@@ -70,14 +70,16 @@ else
   let err_3x = abs(codes[3] - codes[1])
   let err_10x = abs(codes[5] - codes[1])
   let recovery_err = max(err_3x, err_10x)
-  echo "code_zero = $&codes[0]"
+  let code_zero = codes[0]
+  echo "code_zero = $&code_zero"
   echo "code_8_before = $&code_8_before"
   echo "code_3x = $&code_3x"
   echo "code_8_after_3x = $&code_8_after_3x"
   echo "code_10x = $&code_10x"
   echo "code_8_after_10x = $&code_8_after_10x"
   echo "recovery_err_lsb = $&recovery_err"
-  meas tran anode_min_v min v(anode) from=$&t2 to=$&t_stop
+  let t_over = t_first + 2 * spacing
+  meas tran anode_min_v min v(anode) from=$&t_over to=$&t_stop
 end
 .endc
 .end
