@@ -4,23 +4,20 @@
 * ----------------------------------------------------------------------------
 *
 * Estimate from small-signal .noise, because ngspice devices are silent in
-* transient. Two circuits share the deck: the front end into the integrator
-* held in reset, whose summing-node current is sensed; and a second
-* integrator in its tracking state, whose output noise is sampled. The post
-* script weights and adds them, with the kT/C of the sampling capacitors.
+* transient. Three circuits share the deck: the front end into the integrator
+* held in reset, whose summing-node current is sensed; the integrator as the
+* DAC tracks it, noise taken on the top plates; and the integrator in reset,
+* noise taken as the start sample that the window's result is measured from.
+* The post script weights and adds them.
 
 .include design/pips_integrator.spice
 
 .param cdet     = 30p
 .param window   = 187.5n
 .param c_int    = 1.5p
-.param c_hold   = 4p
-.param c_dac    = 4.3p
 
 .csparam window = {window}
 .csparam c_int  = {c_int}
-.csparam c_hold = {c_hold}
-.csparam c_dac  = {c_dac}
 
 vdd VDD 0 {vdd}
 ven en 0 {vdd}
@@ -43,34 +40,81 @@ xintegrator VDD 0 sum out vhold vsum en en en ib_ota pips_integrator
 hsense current 0 vsense 1
 
 * ============================================================================
-*  Integrator tracking, for the sampled output noise
+*  Integrator at the end of the window, DAC tracking
 * ============================================================================
-* The bench-only 1 Tohm gives the operating point a DC path and adds
-* 0.13 fA/rtHz, far below the mirror's noise.
+* The booster gate floats while integrating and would drift to leakage at an
+* operating point, so a bench source holds it through 100 Mohm at the value
+* it was sampled at in reset. The bench resistors give DC paths only and are
+* noiseless.
 
 xreference2  VDD 0 en ib_fe2 ib_mir2 ib_ota2 ib_int2 pips_reference
 xintegrator2 VDD 0 sum2 out2 vhold2 vsum2 low en en ib_ota2 pips_integrator
-csum2 sum2 0 0.5p
-rdc2 out2 sum2 1T
+csum2    sum2 0 0.5p
+rdc2     out2 sum2 1T noisy=0
+rgate2   xintegrator2.xloop.g12 gate2 100meg noisy=0
+vgate2   gate2 0 0.5
+
 * The DAC's bootstrapped switch holds no charge at an operating point, so the
 * tracking load is drawn as a transmission gate and the top plates' 4.95 pF.
-xtrack_n out2 VDD top2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrack_p out2 0 top2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xtop2 top2 0 sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 MF=1
+xtrack_n2 out2 VDD top2 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrack_p2 out2 0   top2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xtop2     top2 0 sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 MF=1
+
+* noise gain probe, ac only
+iprobe2  0 vsum2 dc 0 ac 1
+
+* ============================================================================
+*  Integrator in reset, the start sample
+* ============================================================================
+* Release freezes the summing node, p and vhold, and out then moves by the
+* noise gain times the summing node's change. The start sample is therefore
+* (noise gain) v(sum) - v(p) + v(vhold), formed by two bench sources.
+* The booster gate is sampled at the same edge and keeps its value through
+* the window, where the loop absorbs it as it did in reset, so 1 uF freezes
+* it here.
+
+xreference3  VDD 0 en ib_fe3 ib_mir3 ib_ota3 ib_int3 pips_reference
+xintegrator3 VDD 0 sum3 out3 vhold3 vsum3 en en en ib_ota3 pips_integrator
+csum3    sum3 0 0.5p
+cgate3   xintegrator3.xloop.g12 0 1u
+
+xtrack_n3 out3 VDD top3 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrack_p3 out3 0   top3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xtop3     top3 0 sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 MF=1
+
+egain3   scaled3 0      sum3   0                      1
+estart3  start3  scaled3 vhold3 xintegrator3.xloop.p   1
+
 vdummy dummy 0 0 ac 1
 rdummy dummy 0 1k
 
 .control
 set filetype = ascii
+
+* booster gate at its reset value
+op
+let gate = v(xintegrator3.xloop.g12)
+alter vgate2 dc = $&gate
+
+* noise gain, out over sum, in the flat band
+ac dec 10 1k 1meg
+let ratio = mag(v(top2)/v(sum2))
+meas ac noise_gain find ratio at=100k
+set gain_text = "$&noise_gain"
+alter egain3 gain = $gain_text
+
 noise v(current) ianode dec 20 1 10g 1
 setplot noise1
 write noise_front_end.raw
-noise v(out2) vdummy dec 20 1 10g 1
+noise v(top2) vdummy dec 20 1 10g 1
 setplot noise3
-write noise_integrator.raw
+write noise_tracking.raw
+noise v(start3) vdummy dec 20 1 10g 1
+setplot noise5
+write noise_start.raw
+
 echo "window = $&window" > noise_settings.txt
 echo "c_int = $&c_int" >> noise_settings.txt
-echo "c_hold = $&c_hold" >> noise_settings.txt
-echo "c_dac = $&c_dac" >> noise_settings.txt
+echo "noise_gain = $gain_text" >> noise_settings.txt
 .endc
 .end

@@ -7,11 +7,12 @@ at the anode before quantization (qn_fc), with each device's share.
 
 Front end: the current density at the summing node is weighted by the
 window's transfer |sin(pi f T) / (pi f)|^2, integrated, and referred to the
-anode by the front end's low-frequency current gain. Integrator: the output
-voltage density is sampled at the window's end against the start level held
-at release, so it is weighted by 2 (1 - cos(2 pi f T)), and turned into charge
-on C_INT. kT/C of C_INT, the hold capacitor and the DAC is added. Charges at the
-summing node are referred to the anode by the front end's current gain."""
+anode by the front end's low-frequency current gain. Integrator: the result
+is the top plates' sample at the window's end less the start sample taken at
+release, one window earlier. Each device's two densities are combined as
+S_end + S_start - 2 sqrt(S_end S_start) cos(2 pi f T), which takes the two
+transfers as in phase where the cosine matters (f below about 1/T), and the
+sum is turned into charge on C_INT. The switches' kT/C is among the devices."""
 
 import math
 import os
@@ -19,9 +20,6 @@ import re
 import sys
 
 import numpy as np
-
-BOLTZMANN = 1.380649e-23
-
 
 # ============================================================================
 #  ngspice ASCII raw files
@@ -77,15 +75,12 @@ def window_charge(frequency, density, window):
     return math.sqrt(np.trapezoid(power * weight, grid))
 
 
-def sampled_difference(frequency, density, interval):
-    """rms of v(t + T) - v(t) for a voltage density (V/rtHz)."""
-    grid, power = _fine_grid(frequency, density, frequency[-1])
-    weight = 2 * (1 - np.cos(2 * math.pi * grid * interval))
-    return math.sqrt(np.trapezoid(power * weight, grid))
-
-
-def ktc_voltage(capacitance, temperature_c):
-    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
+def two_sample_difference(frequency, end_density, start_density, interval):
+    """rms of e(t + T) - s(t) for two voltage densities (V/rtHz) of one source."""
+    grid, end_power = _fine_grid(frequency, end_density, frequency[-1])
+    _, start_power = _fine_grid(frequency, start_density, frequency[-1])
+    power = end_power + start_power - 2 * np.sqrt(end_power * start_power) * np.cos(2 * math.pi * grid * interval)
+    return math.sqrt(max(np.trapezoid(power, grid), 0.0))
 
 
 # ============================================================================
@@ -97,13 +92,18 @@ COMPONENT = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|igidl|igisl|rbdb|rbp
 
 
 def device_group(name):
-    """onoise.m.xmirror.xmout[3].msky130_fd_pr__pfet_01v8 -> xmirror.xmout: units of one array add up."""
+    """onoise.m.xmirror.xmout[3].msky130_fd_pr__pfet_01v8 -> xmirror.xmout: units of one array add up.
+    A bench copy's index goes (xintegrator2.xloop.xota.xm1 -> xintegrator.xota.xm1), so the
+    copies of one device in the tracking and start circuits pair up."""
     body = re.sub(r"^onoise[._]", "", name)
     body = re.sub(r"\[\d+\]", "", body)
     parts = [part for part in body.split(".") if part and not part.startswith("msky130")]
     if parts and parts[0] in ("m", "r", "c", "x", "d", "q"):
         parts = parts[1:]
-    return ".".join(part for part in parts if part != "xdut") or body
+    parts = [part for part in parts if part not in ("xdut", "xloop")]
+    if parts:
+        parts[0] = re.sub(r"(?<=\D)\d+$", "", parts[0])
+    return ".".join(parts) or body
 
 
 def contributions(plot, gain):
@@ -117,27 +117,46 @@ def contributions(plot, gain):
     return {group: np.sqrt(power) for group, power in groups.items()}
 
 
+def read_settings(path, keys):
+    settings = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                key, value = line.split("=")
+                settings[key.strip()] = float(value)
+    missing = [key for key in keys if key not in settings]
+    if missing:
+        raise ValueError(f"{path}: {', '.join(missing)} missing")
+    return settings
+
+
+def sampled_shares(end, start, interval):
+    """rms output voltage of each device, end sample less start sample."""
+    if len(end["frequency"]) != len(start["frequency"]) or not np.allclose(end["frequency"], start["frequency"]):
+        raise ValueError("tracking and start runs have different frequency grids")
+    end_groups = contributions(end, 1.0)
+    start_groups = contributions(start, 1.0)
+    if not end_groups or not start_groups:
+        raise ValueError("no device densities in the integrator runs")
+    silent = np.zeros(len(end["frequency"]))
+    return {name: two_sample_difference(end["frequency"], end_groups.get(name, silent),
+                                        start_groups.get(name, silent), interval)
+            for name in set(end_groups) | set(start_groups)}
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: noise_charge.py SETTINGS", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    settings = {}
-    with open(os.path.join(folder, argv[1])) as handle:
-        for line in handle:
-            if line.strip() and not line.startswith("#"):
-                key, value = line.split("=")
-                settings[key.strip()] = float(value)
-    for key in ("window", "c_int", "c_hold", "c_dac"):
-        if key not in settings:
-            print(f"noise_charge: {key} missing from {argv[1]}", file=sys.stderr)
-            return 1
-    if "SIGNOFF_TEMP" not in os.environ:
-        print("noise_charge: SIGNOFF_TEMP is not set", file=sys.stderr)
+    try:
+        settings = read_settings(os.path.join(folder, argv[1]), ("window", "c_int", "noise_gain"))
+        front = read_raw(os.path.join(folder, "noise_front_end.raw"))
+        end = read_raw(os.path.join(folder, "noise_tracking.raw"))
+        start = read_raw(os.path.join(folder, "noise_start.raw"))
+    except (OSError, ValueError) as error:
+        print(f"noise_charge: {error}", file=sys.stderr)
         return 1
-
-    front = read_raw(os.path.join(folder, "noise_front_end.raw"))
-    ota = read_raw(os.path.join(folder, "noise_integrator.raw"))
     frequency = front["frequency"]
 
     # Current gain from the anode to the summing node, flat at low frequency
@@ -148,28 +167,28 @@ def main(argv):
         return 1
 
     window = settings["window"]
-    shares = {name: window_charge(frequency, density, window)
-              for name, density in contributions(front, gain).items()}
+    front_shares = {name: window_charge(frequency, density, window)
+                    for name, density in contributions(front, gain).items()}
     front_end = window_charge(frequency, front["onoise_spectrum"], window) / gain
 
     to_anode = settings["c_int"] / gain
-    integrator = sampled_difference(ota["frequency"], ota["onoise_spectrum"], window) * to_anode
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    sampling = {
-        "ktc_c_int": ktc_voltage(settings["c_int"], temperature) * to_anode,
-        "ktc_hold": ktc_voltage(settings["c_hold"], temperature) * to_anode,
-        "ktc_dac": ktc_voltage(settings["c_dac"], temperature) * to_anode,
-    }
+    try:
+        voltages = sampled_shares(end, start, window)
+    except ValueError as error:
+        print(f"noise_charge: {error}", file=sys.stderr)
+        return 1
+    integrator_shares = {name: value * to_anode for name, value in voltages.items()}
+    integrator = math.sqrt(sum(value ** 2 for value in integrator_shares.values()))
 
-    total = math.sqrt(front_end ** 2 + integrator ** 2 + sum(value ** 2 for value in sampling.values()))
+    total = math.sqrt(front_end ** 2 + integrator ** 2)
 
-    for name, value in sorted(shares.items(), key=lambda item: -item[1]):
-        if value > 1e-18:
-            print(f"device {name}: {value * 1e15:.4f} fC")
+    for title, shares in (("front end", front_shares), ("integrator", integrator_shares)):
+        for name, value in sorted(shares.items(), key=lambda item: -item[1]):
+            if value > 1e-18:
+                print(f"{title} device {name}: {value * 1e15:.4f} fC")
     print(f"front_end_fc = {front_end * 1e15:.4f}")
     print(f"integrator_fc = {integrator * 1e15:.4f}")
-    for name, value in sampling.items():
-        print(f"{name}_fc = {value * 1e15:.4f}")
+    print(f"noise_gain = {settings['noise_gain']:.4f}")
     print(f"fe_current_gain = {gain:.5f}")
     print(f"qn_fc = {total * 1e15:.4f}")
     return 0
