@@ -42,9 +42,9 @@ hsense current 0 vsense 1
 * ============================================================================
 *  Integrator at the end of the window, DAC tracking
 * ============================================================================
-* The booster gate floats while integrating and would drift to leakage at an
-* operating point, so a bench source holds it through 100 Mohm at the value
-* it was sampled at in reset. The bench resistors give DC paths only and are
+* The booster and balance gates float while integrating and would drift to
+* leakage at an operating point, so bench sources hold them through 100 Mohm
+* at the values sampled in reset. The bench resistors give DC paths only and are
 * noiseless.
 
 xreference2  VDD 0 en ib_fe2 ib_mir2 ib_ota2 ib_int2 pips_reference
@@ -53,6 +53,8 @@ csum2    sum2 0 0.5p
 rdc2     out2 sum2 1T noisy=0
 rgate2   xintegrator2.xloop.g12 gate2 100meg noisy=0
 vgate2   gate2 0 0.5
+rbal2    xintegrator2.xloop.g14 balance2 100meg noisy=0
+vbal2    balance2 0 1
 
 * The DAC's bootstrapped switch holds no charge at an operating point, so the
 * tracking load is drawn as a transmission gate and the top plates' 4.95 pF.
@@ -69,14 +71,15 @@ iprobe2  0 vsum2 dc 0 ac 1
 * Release freezes the summing node, p and vhold, and out then moves by the
 * noise gain times the summing node's change. The start sample is therefore
 * (noise gain) v(sum) - v(p) + v(vhold), formed by two bench sources.
-* The booster gate is sampled at the same edge and keeps its value through
-* the window, where the loop absorbs it as it did in reset, so 1 uF freezes
-* it here.
+* The booster and balance gates are sampled at the same edge and keep their
+* values through the window, where the loop absorbs them as it did in reset,
+* so 1 uF freezes each here.
 
 xreference3  VDD 0 en ib_fe3 ib_mir3 ib_ota3 ib_int3 pips_reference
 xintegrator3 VDD 0 sum3 out3 vhold3 vsum3 en en en ib_ota3 pips_integrator
 csum3    sum3 0 0.5p
 cgate3   xintegrator3.xloop.g12 0 1u
+cbal3    xintegrator3.xloop.g14 0 1u
 
 xtrack_n3 out3 VDD top3 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrack_p3 out3 0   top3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -91,10 +94,12 @@ rdummy dummy 0 1k
 .control
 set filetype = ascii
 
-* booster gate at its reset value
+* sampled gates at their reset values
 op
 let gate = v(xintegrator3.xloop.g12)
+let balance = v(xintegrator3.xloop.g14)
 alter vgate2 dc = $&gate
+alter vbal2 dc = $&balance
 
 * noise gain, out over sum, in the flat band
 ac dec 10 1k 1meg

@@ -55,6 +55,11 @@ xdac_c   top 0 sky130_fd_pr__cap_mim_m3_1 W=46 L=46 MF=1
 * comparator input on vhold (estimate)
 cvhold   vhold 0 20f
 
+* The booster and balance gates float while integrating and would settle by
+* leakage; 100 Mohm to their reset sources gives them their sampled values.
+rgate    xint.g12 xint.v12 100meg
+rbal     xint.g14 xint.d14 100meg
+
 rb1      out sum 1g
 rb2      sum nb 1g
 bnb      nb 0 v = 2*v(vsum) - v(vout)

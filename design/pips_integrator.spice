@@ -41,6 +41,14 @@ xrp_p   p   phr_b vstart VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16
 xint_n  p   phi   out    VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xint_p  p   phi_b out    VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
+* Reset load: 20 pF on out in reset only, through a switch as wide as S_int. The start level is sampled when
+* S_fb opens, so the reset loop's bandwidth sets how much OTA noise the start
+* sample carries. It opens with S_fb, before S_int closes, so the pulse never
+* sees it.
+xrl_n   out phr   rl     VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrl_p   out phr_b rl     VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcrl    rl  VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
+
 * ============================================================================
 *  Break-before-make from rst
 * ============================================================================
@@ -137,12 +145,32 @@ xbp2    v12 bp  VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1
 xbp3    vbc bp  VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12r   v12 v12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbc    vbc vbc VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcvbc   vbc VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* 2 pF keeps the bias chain's noise off M13's gate
+xcvbc   vbc VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * booster off with en low
 xoff_bp bp  en   VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_v  v12 en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_c  vbc en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ============================================================================
+*  Balance source
+* ============================================================================
+* M14 returns M12's rest current to out, so the OTA's input pair idles
+* balanced and the tail's and folding sources' noise cancels between its
+* halves. Its gate is sampled with g12 and frozen through the window, so
+* its bias noise cancels against the start level too.
+
+* W/L 40/2 against 4/2, because xm12s sits at a higher drain voltage than
+* M12r and copies 1.25 times its current. LVT for headroom at ss_cold. Its gm
+* is about a third of one input device's.
+xm14    out g14 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm14r   d14 d14 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=4  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copy of M12r, 5 uA
+xm12s   d14 v12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NMOS like the booster's switch: g14 sits within 1.3 V of VDD, where a PMOS
+* switch is off at ss_cold
+xbal_sw g14 phr   d14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ============================================================================
 *  Wire loads (estimates)

@@ -107,12 +107,13 @@ C {lab_pin.sym} 1380 500 0 0 {name=l69 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 500 2 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 530 2 0 {name=l71 sig_type=std_logic lab=z2}
 T {output reaches 0.4 V} 1460 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=M7 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=M7 L=2 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 670 2 0 {name=l72 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 980 700 0 0 {name=l73 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 1020 700 2 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 730 2 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=M8 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 24/2: 48 um2 for flicker, which led the sampled noise up to 5 MHz} 1060 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=M8 L=2 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 2 0 {name=l76 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1380 700 0 0 {name=l77 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 1420 700 2 0 {name=l78 sig_type=std_logic lab=VSS}

@@ -1,0 +1,38 @@
+# Integrator: sampled OTA noise above its budget
+
+With the estimate mended (noise-sampled-estimate.md) the integrator gave
+4.53 fC at the anode (`noise` at tt), against 1.8 fC budgeted for the OTA and
+sampling together. The start sample, taken in reset, carried more noise than
+the end sample (3.7 against 2.0 fC), and the per-device list showed why.
+
+1. The booster's 60 uA rest current left the OTA's input pair idling at
+   130 and 70 uA, so the tail's and the bias line's noise no longer cancelled
+   between its halves. The OTA's ib diode (M20), the tail and the reference's
+   devices seen through ib_ota added up to about 2.7 fC. M14, a PMOS source at
+   out whose gate is sampled in reset with the booster's gate, now returns the
+   rest current. The pair idles within 3 to 12 uA of balance at tt, ss_cold
+   and ff_cold. The integrator fell to 3.86 fC.
+2. Flicker of the NMOS mirror M7 and M8 (W/L 16/1) led the start sample up
+   to 5 MHz. At W/L 24/2 it fell to 3.76 fC. M8 keeps 0.10 V above its
+   saturation voltage at tt.
+3. The start sample is frozen when S_fb opens, so the reset loop's
+   bandwidth sets its OTA noise. A reset-only load on out (10 pF behind a
+   switch of 2 kohm) gave 3.23 fC, but the switch isolated the load above
+   5 MHz. With a switch as wide as S_int it gave 3.05 fC, and with 20 pF
+   2.81 fC. The reset loop crosses over at 4 to 10 MHz with 84 to 88 deg
+   (`ota_loop`), and settles within the 13 cycles of reset.
+4. The first M14 was a regular PMOS with a PMOS sampling switch. At ss_cold
+   the switch could not pass its gate voltage near 0.4 V and M14 carried
+   8 uA instead of 32. It is now LVT with an NMOS switch, at 2.78 fC.
+
+What is left is 2.78 fC. About 1.3 fC of it is the kT/C of S_rp on C_INT,
+the hold switch and the DAC's tracking switch, which the budget's 1.8 fC
+cannot shrink without larger hold and DAC capacitors or a smaller C_INT. The
+OTA's devices give 0.67 to 0.77 fC each, and S_fb 0.96 fC, because the
+slower reset loop no longer suppresses its noise on the summing node. conv6
+at tt still fits within 0.59 LSB, and active power at tt is 1.44 mW.
+
+The integrating copies of `ota_loop` had the same floating booster gate as
+the noise bench, so M12 was off in them. With the gate held at its reset
+value the booster's feedforward raises the integrating margin from 67 to 73
+deg to 114 to 126 deg, and the worst state is now reset.
