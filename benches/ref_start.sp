@@ -11,7 +11,8 @@ rfast sfast vfast 1
 xbuf_fast vfast 0 0 vfast vfast en_fast sky130_fd_sc_hd__buf_1
 xref_fast vfast 0 en_fast fe_fast mir_fast ota_fast int_fast pips_reference
 vm_fast ota_fast ota_fast_d 0
-xl1_fast fe_fast fe_fast 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vf_fast fe_fast fe_fast_d 0
+xl1_fast fe_fast_d fe_fast_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2_fast mir_fast mir_fast 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3_fast ota_fast_d ota_fast_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl4_fast int_fast int_fast 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,7 +25,8 @@ rslow sslow vslow 1
 xbuf_slow vslow 0 0 vslow vslow en_slow sky130_fd_sc_hd__buf_1
 xref_slow vslow 0 en_slow fe_slow mir_slow ota_slow int_slow pips_reference
 vm_slow ota_slow ota_slow_d 0
-xl1_slow fe_slow fe_slow 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vf_slow fe_slow fe_slow_d 0
+xl1_slow fe_slow_d fe_slow_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2_slow mir_slow mir_slow 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3_slow ota_slow_d ota_slow_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl4_slow int_slow int_slow 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,13 +41,14 @@ ren_late en_src en_in 1k
 xbuf_late en_in 0 0 vlate vlate en_late sky130_fd_sc_hd__buf_1
 xref_late vlate 0 en_late fe_late mir_late ota_late int_late pips_reference
 vm_late ota_late ota_late_d 0
-xl1_late fe_late fe_late 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vf_late fe_late fe_late_d 0
+xl1_late fe_late_d fe_late_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2_late mir_late mir_late 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3_late ota_late_d ota_late_d 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl4_late int_late int_late 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
-save i(vm_fast) i(vm_slow) i(vm_late) v(en_late) i(vlate)
+save i(vm_fast) i(vm_slow) i(vm_late) i(vf_fast) i(vf_slow) i(vf_late) v(en_late) i(vlate)
 
 * The threshold is half the 10 uA typical output, the same at every corner.
 let half = 5e-6
@@ -53,10 +56,21 @@ let half = 5e-6
 * fast ramp and late enable
 tran 5n 40u
 meas tran t_fast when i(vm_fast)=half rise=last
+meas tran t_fast_fe when i(vf_fast)=half rise=last
 meas tran t_en when v(en_late)=1.5 rise=1
 meas tran t_late when i(vm_late)=half rise=last
+meas tran t_late_fe when i(vf_late)=half rise=last
 meas tran i_fast find i(vm_fast) at=39u
 meas tran i_off find i(vlate) at=10.9u
+
+* The front end's output comes through its gate filter, so it is timed too
+* and the later one counts.
+if t_fast_fe > t_fast
+  let t_fast = t_fast_fe
+end
+if t_late_fe > t_late
+  let t_late = t_late_fe
+end
 
 * Times before the supply settles count as zero.
 let start_10us = 1e6 * (t_fast - 10e-6)
@@ -79,6 +93,10 @@ set start_second = "$&start_en"
 * slow ramp
 tran 100n 1.05m
 meas tran t_slow when i(vm_slow)=half rise=last
+meas tran t_slow_fe when i(vf_slow)=half rise=last
+if t_slow_fe > t_slow
+  let t_slow = t_slow_fe
+end
 let start_1ms = 1e6 * (t_slow - 1e-3)
 if start_1ms < 0
   let start_1ms = 0

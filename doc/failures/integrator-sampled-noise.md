@@ -20,7 +20,8 @@ the end sample (3.7 against 2.0 fC), and the per-device list showed why.
    switch of 2 kohm) gave 3.23 fC, but the switch isolated the load above
    5 MHz. With a switch as wide as S_int it gave 3.05 fC, and with 20 pF
    2.81 fC. The reset loop crosses over at 4 to 10 MHz with 84 to 88 deg
-   (`ota_loop`), and settles within the 13 cycles of reset.
+   (`ota_loop`), a time constant of at most 40 ns against the 13 cycles
+   (406 ns) of reset.
 4. The first M14 was a regular PMOS with a PMOS sampling switch. At ss_cold
    the switch could not pass its gate voltage near 0.4 V and M14 carried
    8 uA instead of 32. It is now LVT with an NMOS switch, at 2.78 fC.
