@@ -44,8 +44,8 @@ hsense current 0 vsense 1
 * ============================================================================
 * The booster and balance gates float while integrating and would drift to
 * leakage at an operating point, so bench sources hold them through 100 Mohm
-* at the values sampled in reset. The bench resistors give DC paths only and are
-* noiseless.
+* at the values sampled in reset. The bench resistors only give DC paths, so
+* they are noiseless.
 
 xreference2  VDD 0 en ib_fe2 ib_mir2 ib_ota2 ib_int2 pips_reference
 xintegrator2 VDD 0 sum2 out2 vhold2 vsum2 low en en ib_ota2 pips_integrator

@@ -158,6 +158,9 @@ def main(argv):
         print(f"noise_charge: {error}", file=sys.stderr)
         return 1
     frequency = front["frequency"]
+    if not 1 <= settings["noise_gain"] < 4:
+        print(f"noise_charge: noise gain {settings['noise_gain']} out of range", file=sys.stderr)
+        return 1
 
     # Current gain from the anode to the summing node, flat at low frequency
     gain_curve = front["onoise_spectrum"] / front["inoise_spectrum"]

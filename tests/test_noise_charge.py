@@ -214,3 +214,11 @@ def test_script_fails_on_a_settings_file_short_of_a_key(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "noise_gain" in result.stderr
+
+
+def test_script_fails_on_a_noise_gain_below_one(tmp_path):
+    make_run(tmp_path)
+    (tmp_path / "noise_settings.txt").write_text("window = 187.5e-9\nc_int = 1.5e-12\nnoise_gain = 0.5\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "qn_fc" not in result.stdout
