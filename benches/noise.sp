@@ -49,7 +49,7 @@ hsense current 0 vsense 1
 
 xreference2  VDD 0 en ib_fe2 ib_mir2 ib_ota2 ib_int2 pips_reference
 xintegrator2 VDD 0 sum2 out2 vhold2 vsum2 low en en ib_ota2 pips_integrator
-csum2    sum2 0 0.5p
+csum2    sum2 0 0.2p
 rdc2     out2 sum2 1T noisy=0
 rgate2   xintegrator2.xloop.g12 gate2 100meg noisy=0
 vgate2   gate2 0 0.5
@@ -77,7 +77,7 @@ iprobe2  0 vsum2 dc 0 ac 1
 
 xreference3  VDD 0 en ib_fe3 ib_mir3 ib_ota3 ib_int3 pips_reference
 xintegrator3 VDD 0 sum3 out3 vhold3 vsum3 en en en ib_ota3 pips_integrator
-csum3    sum3 0 0.5p
+csum3    sum3 0 0.2p
 cgate3   xintegrator3.xloop.g12 0 1u
 cbal3    xintegrator3.xloop.g14 0 1u
 
@@ -87,6 +87,20 @@ xtop3     top3 0 sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 MF=1
 
 egain3   scaled3 0      sum3   0                      1
 estart3  start3  scaled3 vhold3 xintegrator3.xloop.p   1
+
+* ============================================================================
+*  Front end's capacitance at the summing node
+* ============================================================================
+* The tracking and start copies carry the front end's capacitance on sum
+* without its noise. It is measured on a copy held at the summing level and
+* set on csum2 and csum3, with the top level's 40 fF of wire.
+
+xreference4 VDD 0 en ib_fe4 ib_mir4 ib_ota4 ib_int4 pips_reference
+cdet4       anode4 0 {cdet}
+xconveyor4  VDD 0 anode4 x4 sum4 en ib_fe4 pips_conveyor
+xmirror4    VDD 0 x4 sum4 level4 low low low low en ib_mir4 pips_gain_mirror
+vlevel4     level4 0 {5*vdd/9}
+vsum4       sum4 0 dc {5*vdd/9} ac 1
 
 vdummy dummy 0 0 ac 1
 rdummy dummy 0 1k
@@ -101,6 +115,13 @@ let balance = v(xintegrator3.xloop.g14)
 alter vgate2 dc = $&gate
 alter vbal2 dc = $&balance
 
+* front end's capacitance on sum
+ac lin 1 1meg 1meg
+let c_front = -imag(i(vsum4)) / (2 * pi * 1e6) + 40e-15
+set c_text = "$&c_front"
+alter csum2 = $c_text
+alter csum3 = $c_text
+
 * noise gain, out over sum, in the flat band
 ac dec 10 1k 1meg
 let ratio = mag(v(top2)/v(sum2))
@@ -109,17 +130,18 @@ set gain_text = "$&noise_gain"
 alter egain3 gain = $gain_text
 
 noise v(current) ianode dec 20 1 10g 1
-setplot noise1
+setplot previous
 write noise_front_end.raw
 noise v(top2) vdummy dec 20 1 10g 1
-setplot noise3
+setplot previous
 write noise_tracking.raw
 noise v(start3) vdummy dec 20 1 10g 1
-setplot noise5
+setplot previous
 write noise_start.raw
 
 echo "window = $&window" > noise_settings.txt
 echo "c_int = $&c_int" >> noise_settings.txt
 echo "noise_gain = $gain_text" >> noise_settings.txt
+echo "c_front = $c_text" >> noise_settings.txt
 .endc
 .end

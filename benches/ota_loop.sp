@@ -44,8 +44,8 @@ xlx2     ibx2 ibx2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 .subckt state VDD sum drive out rst trk trk_b hold en ib vout
 xint     VDD 0 sum drive out vhold vsum rst hold en ib pips_integrator_loop
 
-* gain-mirror drains and the cancel sink on sum (estimate)
-csum     sum 0 0.5p
+* gain-mirror drains and the cancel sink on sum, 0.15 pF at tt with 40 fF of wire
+csum     sum 0 0.2p
 
 * DAC top plates through their switch (estimate)
 xdac_n   out trk   top 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

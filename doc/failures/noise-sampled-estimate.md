@@ -31,3 +31,10 @@ The booster gate is sampled at release and keeps that value through the
 window, where the loop absorbs its effect as it did in reset, so the start
 copy freezes it with a bench capacitor of 1 uF. What the reset loop does not
 follow of the gate's noise at release is not counted.
+
+The tracking and start copies first carried 0.5 pF on sum as an estimate of
+the front end's drains there. A copy of the front end held at the summing
+level measures 0.15 pF at tt, so the deck now sets that value with the top
+level's 40 fF of wire on both copies. The noise gain fell from 1.47 to 1.26,
+and the integrator from 2.78 to 2.50 fC. `ota_loop` carries 0.2 pF for the
+same reason and keeps at least 84 deg.
