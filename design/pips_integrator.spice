@@ -80,25 +80,25 @@ xchold  vhold VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 * ============================================================================
 *  vsum and vstart dividers
 * ============================================================================
-* vsum = 5/9 VDD from 6.7 kohm units (30 uA), vstart = 2/3 VDD from 21 kohm
+* vsum = 5/9 VDD from 3.35 kohm units (60 uA), vstart = 2/3 VDD from 21 kohm
 * units (9.5 uA). Each chain has its own header: through a shared one the
 * reset kick on vstart reached vsum and left 0.5 mV on the next conversion.
 
 xinv_en en      VSS VSS VDD VDD en_b sky130_fd_sc_hd__inv_1
 
 * headers: about 20 mV drop
-xhdr_s  top_s en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xhdr_s  top_s en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xhdr_t  top_t en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xrs1    top_s  s1     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs2    s1     s2     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs3    s2     s3     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs4    s3     vsum   VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs5    vsum   s5     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs6    s5     s6     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs7    s6     s7     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs8    s7     s8     VSS sky130_fd_pr__res_high_po W=0.69 L=14
-xrs9    s8     VSS    VSS sky130_fd_pr__res_high_po W=0.69 L=14
+xrs1    top_s  s1     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs2    s1     s2     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs3    s2     s3     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs4    s3     vsum   VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs5    vsum   s5     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs6    s5     s6     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs7    s6     s7     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs8    s7     s8     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrs9    s8     VSS    VSS sky130_fd_pr__res_high_po W=0.69 L=7
 
 xrt1    top_t  t1     VSS sky130_fd_pr__res_high_po W=0.69 L=44
 xrt2    t1     t2     VSS sky130_fd_pr__res_high_po W=0.69 L=44
@@ -110,10 +110,10 @@ xrt7    t6     t7     VSS sky130_fd_pr__res_high_po W=0.69 L=44
 xrt8    t7     t8     VSS sky130_fd_pr__res_high_po W=0.69 L=44
 xrt9    t8     VSS    VSS sky130_fd_pr__res_high_po W=0.69 L=44
 
-* vsum feeds the OTA and the gain mirror. 6 pF keeps it quiet, and with
-* 15 kohm it settles within 1 us of enable, because any drift during the
-* window reaches out almost twice over.
-xcsum   vsum   VSS sky130_fd_pr__cap_mim_m3_1 W=54 L=54 MF=1
+* vsum feeds the OTA and the gain mirror, and its noise and drift reach out
+* times the noise gain. 12 pF on 7.5 kohm settles within 1 us of enable and
+* halves its kT/C against 6 pF on 15 kohm.
+xcsum   vsum   VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 MF=1
 
 * 2 pF takes part of the reset kick off vstart
 xcstart vstart VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1

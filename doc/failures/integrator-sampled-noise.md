@@ -26,7 +26,14 @@ the end sample (3.7 against 2.0 fC), and the per-device list showed why.
    the switch could not pass its gate voltage near 0.4 V and M14 carried
    8 uA instead of 32. It is now LVT with an NMOS switch, at 2.78 fC.
 
-What is left is 2.78 fC. About 1.3 fC of it is the kT/C of S_rp on C_INT,
+5. The vsum divider's resistors gave 0.79 fC together, because vsum's
+   noise reaches out like the OTA's own and its 6 pF pole sat at 1.8 MHz,
+   above what the start sample cancels. Half the resistance on twice the
+   capacitance keeps the settling time and halves its kT/C. With the
+   front end's measured capacitance on sum (noise-sampled-estimate.md) the
+   integrator reads 2.43 fC at tt.
+
+What is left after step 4 was 2.78 fC. About 1.3 fC of it is the kT/C of S_rp on C_INT,
 the hold switch and the DAC's tracking switch, which the budget's 1.8 fC
 cannot shrink without larger hold and DAC capacitors or a smaller C_INT. The
 OTA's devices give 0.67 to 0.77 fC each, and S_fb 0.96 fC, because the

@@ -22,7 +22,18 @@ transient at tt with ib_fe loaded by its diode.
    output timed as well.
 
 M3 and M4 went from W/L 4/2 to 8/4, which halves M4's flicker, the largest
-term left below the pole. The reference current moved from 9.89 to
-9.72 uA at tt. With both changes the reference gives about 1.2 fC, and the
+term left below the pole. Drawn as single fingers 8 um wide, they stopped
+`wake` at ss_cold 1.4 ns into the run, before en rises, with a time step
+too small at en_a. The same area in two fingers of 4 um runs, so the
+devices are drawn that way. The reference current moved from 9.89 to
+10.04 uA at tt. With both changes the reference gives about 1.2 fC, and the
 front end reads 3.58 fC in all against 5.52 fC. The largest reference term
 is now M11 itself (0.78 fC), which the filter cannot reach.
+
+The delay first emptied through RD alone. `wake` at ss_cold drops en for
+1 us, which left CD above the inverter's threshold, so the bypass opened
+too soon after en returned and the conversion after it read code 0
+(first_err_lsb 368). An NMOS driven by enb now empties CD as en falls, and
+the conversion after the drop reads within 1 code of the first one (342
+against 343, first_err_lsb 26 against the settled 368, which is the front
+end's own wake error).
