@@ -27,18 +27,18 @@ C {lab_pin.sym} 480 -300 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 520 -300 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -270 2 0 {name=l15 sig_type=std_logic lab=ng}
 T {matched to M1} 560 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3[3:0] L=4 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3[3:0] L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 2 0 {name=l16 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 180 -100 0 0 {name=l17 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 220 -100 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -70 2 0 {name=l19 sig_type=std_logic lab=rs}
-T {K = 4 units of M4, W/L 8/4 each} 260 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M4 L=4 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {K = 4 units of M4, W/L 4/2 each} 260 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M4 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 2 0 {name=l20 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 480 -100 0 0 {name=l21 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 520 -100 2 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -70 2 0 {name=l23 sig_type=std_logic lab=VSS}
-T {W/L 8/4 in two fingers: 32 um2 against flicker, 10 uA in moderate inversion} 560 -60 0 0 0.3 0.3 {}
+T {W/L 4/2: 10 uA in moderate inversion} 560 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=R1 W=1.41 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 70 2 0 {name=l24 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 200 100 0 0 {name=l25 sig_type=std_logic lab=VSS}

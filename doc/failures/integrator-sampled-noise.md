@@ -25,7 +25,6 @@ the end sample (3.7 against 2.0 fC), and the per-device list showed why.
 4. The first M14 was a regular PMOS with a PMOS sampling switch. At ss_cold
    the switch could not pass its gate voltage near 0.4 V and M14 carried
    8 uA instead of 32. It is now LVT with an NMOS switch, at 2.78 fC.
-
 5. The vsum divider's resistors gave 0.79 fC together, because vsum's
    noise reaches out like the OTA's own and its 6 pF pole sat at 1.8 MHz,
    above what the start sample cancels. Half the resistance on twice the
@@ -33,14 +32,32 @@ the end sample (3.7 against 2.0 fC), and the per-device list showed why.
    front end's measured capacitance on sum (noise-sampled-estimate.md) the
    integrator reads 2.43 fC at tt.
 
-What is left after step 4 was 2.78 fC. About 1.3 fC of it is the kT/C of S_rp on C_INT,
-the hold switch and the DAC's tracking switch, which the budget's 1.8 fC
-cannot shrink without larger hold and DAC capacitors or a smaller C_INT. The
-OTA's devices give 0.67 to 0.77 fC each, and S_fb 0.96 fC, because the
-slower reset loop no longer suppresses its noise on the summing node. conv6
-at tt still fits within 0.59 LSB, and active power at tt is 1.44 mW.
+The integrator's 2.43 fC split as below (`noise` at tt, each group added
+in quadrature from the per-device list).
+
+| group                                        | fC   |
+|----------------------------------------------|------|
+| OTA devices, M12 and M14                     | 1.73 |
+| kT/C of S_rp on C_INT, hold and DAC switches | 1.23 |
+| S_fb                                         | 0.84 |
+| vsum divider                                 | 0.58 |
+| booster bias chain                           | 0.44 |
+| reference through ib_ota                     | 0.26 |
+| rest                                         | 0.32 |
+
+The kT/C alone takes most of the 1.8 fC budget and cannot shrink without
+larger hold and DAC capacitors or a smaller C_INT. S_fb's noise on the
+summing island is suppressed less as the reset loop slows, so a larger reset
+load trades OTA noise against it (40 pF gave 2.61 fC against 2.77 fC with
+20 pF before step 5, and was not kept for its area). The end sample cannot
+be filtered further in the sampling path without slowing the top plates'
+tracking past 60 ns. conv6 at tt fits within 0.70 LSB, and active power at
+tt is 1.50 mW.
 
 The integrating copies of `ota_loop` had the same floating booster gate as
-the noise bench, so M12 was off in them. With the gate held at its reset
-value the booster's feedforward raises the integrating margin from 67 to 73
-deg to 114 to 126 deg, and the worst state is now reset.
+the noise bench, so M12 was off in them. With the booster's and M14's gates
+held at their reset values through 100 Mohm, the booster's feedforward
+raises the integrating margin from 67 to 73 deg to over 105 deg at every
+corner, and the worst state is now reset (84.8 deg at ff_cold). The probe
+breaks the OTA's output only, so the booster's own path from sum through
+M12 to out stays closed inside the measured loop.

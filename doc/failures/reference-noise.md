@@ -21,14 +21,19 @@ transient at tt with ib_fe loaded by its diode.
    0.15 us over its corners (ss_cold, 10 us ramp), with the front end's
    output timed as well.
 
-M3 and M4 went from W/L 4/2 to 8/4, which halves M4's flicker, the largest
-term left below the pole. Drawn as single fingers 8 um wide, they stopped
-`wake` at ss_cold 1.4 ns into the run, before en rises, with a time step
-too small at en_a. The same area in two fingers of 4 um runs, so the
-devices are drawn that way. The reference current moved from 9.89 to
-10.04 uA at tt. With both changes the reference gives about 1.2 fC, and the
-front end reads 3.58 fC in all against 5.52 fC. The largest reference term
-is now M11 itself (0.78 fC), which the filter cannot reach.
+With the filter the reference gives 1.44 fC in all, and the front end
+reads 3.66 fC against 5.57 fC. The largest reference terms left are M11
+itself (0.79 fC), which the filter cannot reach, and M4's flicker below the
+pole (0.78 fC).
+
+M3 and M4 were tried at W/L 8/4 to halve M4's flicker, and left at 4/2.
+Drawn as single fingers 8 um wide, they stopped `wake` at ss_cold 1.4 ns
+into the run, before en rises, with a time step too small at en_a. In two
+fingers of 4 um they ran and saved 0.3 fC on M4, but their gate
+capacitance slowed the core's settling after en to about 0.6 us, so the
+bypass opened early and ib_fe was still 1.7 % high 0.8 us after en. The
+first conversion in `wake` at tt then read 13 codes above the settled one,
+against 4 with the original core.
 
 The delay first emptied through RD alone. `wake` at ss_cold drops en for
 1 us, which left CD above the inverter's threshold, so the bypass opened
