@@ -41,10 +41,10 @@ xrp_p   p   phr_b vstart VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16
 xint_n  p   phi   out    VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xint_p  p   phi_b out    VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* Reset load: 20 pF on out in reset only, through a switch as wide as S_int. The start level is sampled when
-* S_fb opens, so the reset loop's bandwidth sets how much OTA noise the start
-* sample carries. It opens with S_fb, before S_int closes, so the pulse never
-* sees it.
+* Reset load: 20 pF on out in reset only, through a switch as wide as S_int.
+* The start level is sampled when S_fb opens, so the reset loop's bandwidth
+* sets how much OTA noise the start sample carries. It opens with S_fb,
+* before S_int closes, so the pulse never sees it.
 xrl_n   out phr   rl     VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrl_p   out phr_b rl     VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcrl    rl  VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
@@ -111,8 +111,8 @@ xrt8    t7     t8     VSS sky130_fd_pr__res_high_po W=0.69 L=44
 xrt9    t8     VSS    VSS sky130_fd_pr__res_high_po W=0.69 L=44
 
 * vsum feeds the OTA and the gain mirror, and its noise and drift reach out
-* times the noise gain. 12 pF on 7.5 kohm settles within 1 us of enable and
-* halves its kT/C against 6 pF on 15 kohm.
+* times the noise gain. 12 pF on 7.5 kohm keeps the 90 ns time constant of
+* 6 pF on 15 kohm and halves its kT/C.
 xcsum   vsum   VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 MF=1
 
 * 2 pF takes part of the reset kick off vstart
@@ -145,7 +145,7 @@ xbp2    v12 bp  VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1
 xbp3    vbc bp  VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12r   v12 v12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbc    vbc vbc VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2 pF keeps the bias chain's noise off M13's gate
+* 2 pF filters the bias chain's noise on M13's gate
 xcvbc   vbc VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * booster off with en low

@@ -16,10 +16,10 @@ transient at tt with ib_fe loaded by its diode.
    14 mV from pg, so ib_fe stayed more than 1 % off for 2.7 us.
 2. One minimum NMOS, to cut its charge. It could not pull pgf down from VDD,
    and the charge on the filter capacitor held pg up for 0.5 us.
-3. NMOS W 2 um and PMOS W 2 um, closing for 0.55 us. ib_fe is within 0.1 %
-   of its final value 0.5 us after en at tt, and `ref_start` reads at most
-   0.15 us over its corners (ss_cold, 10 us ramp), with the front end's
-   output timed as well.
+3. NMOS W 2 um and PMOS W 2 um, closing for 0.55 us. ib_fe is within 0.2 %
+   of its final value 0.6 us after en at tt, 0.6 % at ss_cold and 1.0 % at
+   ff_cold, and `ref_start` reads at most 0.096 us over its corners (ss_hot),
+   with the front end's output timed as well.
 
 With the filter the reference gives 1.44 fC in all, and the front end
 reads 3.66 fC against 5.57 fC. The largest reference terms left are M11
@@ -38,7 +38,7 @@ against 4 with the original core.
 The delay first emptied through RD alone. `wake` at ss_cold drops en for
 1 us, which left CD above the inverter's threshold, so the bypass opened
 too soon after en returned and the conversion after it read code 0
-(first_err_lsb 368). An NMOS driven by enb now empties CD as en falls, and
-the conversion after the drop reads within 1 code of the first one (342
-against 343, first_err_lsb 26 against the settled 368, which is the front
-end's own wake error).
+(first_err_lsb 368). An NMOS driven by enb now empties CD as en falls. `wake` now reads
+first_err_lsb 4 at tt, 28 at ss_cold and 44 at ff_cold, where the circuit
+before these changes read 5, 30 (a scratch copy of the same bench) and 46,
+so what is left is the front end's own wake error.
