@@ -172,6 +172,10 @@ xm12s   d14 v12 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.
 * switch is off at ss_cold
 xbal_sw g14 phr   d14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* M14 off with en low. Powered down d14 rises to VDD, which the NMOS switch
+* cannot pass, and M14 leaked 1.8 uA at ff_hot.
+xoff_g  g14 en    VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ============================================================================
 *  Wire loads (estimates)
 * ============================================================================
