@@ -51,8 +51,8 @@ summing island is suppressed less as the reset loop slows, so a larger reset
 load trades OTA noise against it (40 pF gave 2.61 fC against 2.77 fC with
 20 pF before step 5, and was not kept for its area). The end sample cannot
 be filtered further in the sampling path without slowing the top plates'
-tracking past 60 ns. conv6 at tt fits within 0.70 LSB, and active power at
-tt is 1.50 mW.
+tracking past 60 ns. conv6 at tt fits within 0.37 LSB, and active power at
+tt is 1.48 mW.
 
 The integrating copies of `ota_loop` had the same floating booster gate as
 the noise bench, so M12 was off in them. With the booster's and M14's gates

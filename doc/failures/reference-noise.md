@@ -39,6 +39,6 @@ The delay first emptied through RD alone. `wake` at ss_cold drops en for
 1 us, which left CD above the inverter's threshold, so the bypass opened
 too soon after en returned and the conversion after it read code 0
 (first_err_lsb 368). An NMOS driven by enb now empties CD as en falls. `wake` now reads
-first_err_lsb 4 at tt, 28 at ss_cold and 44 at ff_cold, where the circuit
+first_err_lsb 4 at tt, 27 at ss_cold and 44 at ff_cold, where the circuit
 before these changes read 5, 30 (a scratch copy of the same bench) and 46,
 so what is left is the front end's own wake error.
