@@ -179,13 +179,3 @@ T {Switched units are cut at the gate. A drain switch at the 1.0 V summing level
 T {can't be turned on at ss_cold (PMOS |Vth| near 1.0 V, NMOS body effect), and} 2340 590 0 0 0.3 0.3 {}
 T {a gate switch carries no DC current, so it adds no ratio error.} 2340 620 0 0 0.3 0.3 {}
 T {vsum is not used by this cut: x follows the gate through the level shift.} 2340 650 0 0 0.3 0.3 {}
-C {capa.sym} 4200 0 0 0 {name=CWX m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4200 -30 2 0 {name=l124 sig_type=std_logic lab=x}
-C {lab_pin.sym} 4200 30 2 0 {name=l125 sig_type=std_logic lab=VSS}
-C {capa.sym} 4350 0 0 0 {name=CWG m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4350 -30 2 0 {name=l126 sig_type=std_logic lab=g}
-C {lab_pin.sym} 4350 30 2 0 {name=l127 sig_type=std_logic lab=VSS}
-C {capa.sym} 4500 0 0 0 {name=CWS m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4500 -30 2 0 {name=l128 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 4500 30 2 0 {name=l129 sig_type=std_logic lab=VSS}
-T {wire-load estimates} 4150 80 0 0 0.3 0.3 {}
