@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES   := pips_reference pips_conveyor pips_gain_mirror pips_ota pips_comparator pips_dac
@@ -11,9 +12,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup netlists rtl test check signoff convert clean
+.PHONY: all setup netlists rtl layout plots test check signoff convert clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Python packages of the benches' scripts and tests
 setup:
@@ -34,6 +35,27 @@ build/netlist/%.spice: design/%.sch | build/netlist $(HOME)/.xschem
 
 build/netlist $(HOME)/.xschem:
 	mkdir -p $@
+
+# ============================================================================
+#  Drawn front end from Magic
+# ============================================================================
+
+DRAWN   := pips_conveyor pips_gain_mirror
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout in $@"; exit 1; }
+
+# Plots for the datasheet, from the GDS
+plots: doc/pips_conveyor_layout.png doc/pips_gain_mirror_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # ============================================================================
 #  Conversion control for d_cosim
