@@ -116,7 +116,7 @@ proc bus {net y x_end} {
 # to buses below it; a tap strip in li runs between the devices and the gate
 # buses, so gate stubs cross it on metal1.
 
-proc row {type x0 y0 pitch units} {
+proc row {type x0 y0 units} {
     global res_l
     set below {}
     set above {}
@@ -131,7 +131,16 @@ proc row {type x0 y0 pitch units} {
     }
     set below [lsort -unique $below]
     set above [lsort -unique $above]
-    set x_end [expr {$x0 + ([llength $units] - 1) * $pitch + [lindex $unit 1] / 2.0 + 0.7}]
+    set x [expr {$x0 + [lindex $units 0 1] / 2.0 + 0.3}]
+    set l_last 0
+    foreach unit $units {
+        set l [lindex $unit 1]
+        if {$l_last > 0} { set x [expr {$x + max(2.0, ($l_last + $l) / 2.0 + 1.2)}] }
+        lappend xs $x
+        set l_last $l
+    }
+    set x_end [expr {$x + $l / 2.0 + 0.7}]
+    set ::row_end $x_end
 
     set y $y0
     foreach net $below { set bus_y($net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
@@ -146,8 +155,7 @@ proc row {type x0 y0 pitch units} {
     foreach net $above { bus $net $bus_y(g:$net) $x_end }
 
     # devices and their stubs
-    set x $x0
-    foreach unit $units {
+    foreach unit $units x $xs {
         lassign $unit w l gate drain source far
         set y_dev [expr {$base + $w / 2.0 + 0.2}]
         device sky130_fd_pr__${type}fet_01v8 $x $y_dev w $w l $l
@@ -173,7 +181,6 @@ proc row {type x0 y0 pitch units} {
                 rect metal1 $x_s [expr {$y_bot - 0.5}] $x_d [expr {$y_bot - 0.27}]
             }
         }
-        set x [expr {$x + $pitch}]
     }
 
     # well tap strip, tied at its left end
@@ -256,7 +263,7 @@ foreach kind {D N N S N N N D} {
         D { lappend bias [list $w $l VSS VSS VSS VSS] }
     }
 }
-set y [row n $x_rows 6.0 [expr {$l + 1.2}] $bias]
+set y [row n $x_rows 6.0 $bias]
 
 lassign $size(switch) w l
 lassign $size(md) w_md l_md
@@ -264,7 +271,7 @@ set switches {}
 foreach bit {0 1 2 3} { lappend switches [list $w $l g$bit g gs$bit ""] }
 lappend switches [list $w $l en_b ib VSS ""]
 foreach finger {1 2 3 4} { lappend switches [list $w_md $l_md x x gd ""] }
-set y [row n $x_rows $y 2.0 $switches]
+set y [row n $x_rows $y $switches]
 
 lassign $size(goff) w_goff l_goff
 set switches {}
@@ -273,7 +280,7 @@ foreach bit {0 1 2 3} {
     lappend switches [list $w $l g$bit VDD gs$bit ""]
 }
 lappend switches [list $w_goff $l_goff en gd VDD ""]
-set y [row p $x_rows $y 2.0 $switches]
+set y [row p $x_rows $y $switches]
 
 # metal link from g to gd, the loop break of the return-ratio bench
 set y_link [expr {$y + 1.0}]
@@ -302,7 +309,7 @@ foreach line [lreverse $array] {
             default { lappend units [list $w $l gs$kind sum VDD ""] }
         }
     }
-    set y [row p $x_rows $y [expr {$l + 1.2}] $units]
+    set y [row p $x_rows $y $units]
 }
 set y_top $y
 
@@ -353,8 +360,5 @@ foreach net {VDD VSS x sum vsum g3 g2 g1 g0 en ib} {
 # ============================================================================
 
 select top cell
-drc check
-drc catchup
-puts "magic drc: [drc count total]"
 gds write pips_gain_mirror.gds
 quit -noprompt

@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------------
+#  pips_conveyor.tcl   conveyor layout, guarded input and matched bias arrays
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+#  Sizes
+# ============================================================================
+#                  w      l
+set size(sink)   {2      8}
+set size(source) {8      4}
+set size(m1)     {10     0.5}
+set size(m2)     {15     0.15}
+set size(msrc)   {12     0.5}
+set size(clamp)  {2      0.5}
+set size(cancel) {0.42   20}
+set size(switch) {1      0.15}
+set res_l        12
+set rc_l         15
+set crc_size     {70     71}
+
+# Sink units under ib: N its diode, B the I_B array, P the I_P reference, D dummy.
+set sinks {
+    DBBNBBBPBBBNBBBPBBBNBBD
+    DBBPBBBNBBBPBBBNBBBPBBD
+}
+
+# Source units under vbp: Q its diode, I the I_P array, D dummy.
+set sources {
+    DIIQIIIIIQIIIIIQIIID
+    DIIIIIQIIIIIIQIIIIID
+}
+
+# Channel of m3 trunks, left to right; VSS is last so it reaches the capacitor.
+set trunks {ib anode x cancel g2 g2m vbp VDD VSS}
+
+drc off
+units microns
+snap internal
+load pips_conveyor
+
+#  Drawing helpers
+# ============================================================================
+
+proc grid {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y dx dy} {
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc via1 {x y} {
+    pad metal1 $x $y 0.13 0.215
+    pad metal2 $x $y 0.215 0.13
+    pad via1 $x $y 0.13 0.13
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.225 0.14
+    pad metal3 $x $y 0.2 0.2
+    pad via2 $x $y 0.14 0.14
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.25 0.25
+    pad metal4 $x $y 0.25 0.25
+    pad via3 $x $y 0.16 0.16
+}
+
+proc mcon {x y} {
+    pad li $x $y 0.085 0.085
+    pad mcon $x $y 0.085 0.085
+    pad metal1 $x $y 0.115 0.145
+}
+
+# Kit device with its origin at x y; each size is generated once.
+proc device {kind x y args} {
+    global made
+    set key "$kind $args"
+    if {![info exists made($key)]} {
+        set params [sky130::${kind}_defaults]
+        dict set params guard 0
+        dict set params botc 0
+        foreach {name value} $args { dict set params $name $value }
+        box 0 0 0 0
+        magic::gencell sky130::$kind scratch {*}$params
+        set made($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    box $x $y $x $y
+    getcell $made($key) child 0 0 parent $x $y
+}
+
+# Connection of a net's trunk at height y
+proc tap_trunk {net y} {
+    global column span
+    via2 $column($net) $y
+    lappend span($net) $y
+}
+
+# Horizontal m2 bus from the net's trunk to x_end
+proc bus {net y x_end} {
+    global column
+    rect metal2 [expr {$column($net) - 0.3}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
+    tap_trunk $net $y
+}
+
+# ============================================================================
+#  Unit row
+# ============================================================================
+# Each unit is {w l gate drain source resistor_end}; with a resistor end the
+# source reaches that net through a res_high_po of length res_l.
+# Gates leave upward to m2 buses above the row, drains and sources downward
+# to buses below it; a tap strip in li runs between the devices and the gate
+# buses, so gate stubs cross it on metal1.
+
+proc row {type x0 y0 units} {
+    global res_l
+    set below {}
+    set above {}
+    set w_max 0
+    set with_res 0
+    foreach unit $units {
+        lassign $unit w l gate drain source far
+        lappend above $gate
+        lappend below $drain
+        if {$far eq ""} { lappend below $source } else { lappend below $far; set with_res 1 }
+        set w_max [expr {max($w_max, $w)}]
+    }
+    set below [lsort -unique $below]
+    set above [lsort -unique $above]
+    set x [expr {$x0 + [lindex $units 0 1] / 2.0 + 0.3}]
+    set l_last 0
+    foreach unit $units {
+        set l [lindex $unit 1]
+        if {$l_last > 0} { set x [expr {$x + max(2.0, ($l_last + $l) / 2.0 + 1.2)}] }
+        lappend xs $x
+        set l_last $l
+    }
+    set x_end [expr {$x + $l / 2.0 + 0.7}]
+    set ::row_end $x_end
+
+    set y $y0
+    foreach net $below { set bus_y($net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
+    set res_y [expr {$y + 1.0 + $res_l / 2.0 + 2.1}]
+    if {$with_res} { set y [expr {$res_y + $res_l / 2.0 + 2.1}] }
+    set base [expr {$y + ($type eq "p" ? 1.6 : 0.8)}]
+    set tap_y [expr {$base + $w_max + 1.1}]
+    set y [expr {$tap_y + 1.0}]
+    foreach net $above { set bus_y(g:$net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
+
+    foreach net $below { bus $net $bus_y($net) $x_end }
+    foreach net $above { bus $net $bus_y(g:$net) $x_end }
+
+    # devices and their stubs
+    foreach unit $units x $xs {
+        lassign $unit w l gate drain source far
+        set y_dev [expr {$base + $w / 2.0 + 0.2}]
+        device sky130_fd_pr__${type}fet_01v8 $x $y_dev w $w l $l
+        set x_s [expr {$x - $l / 2.0 - 0.145}]
+        set x_d [expr {$x + $l / 2.0 + 0.145}]
+        set y_bot [expr {$y_dev - $w / 2.0}]
+        set y_top [expr {$y_dev + $w / 2.0 + 0.1}]
+
+        rect metal1 [expr {$x - 0.115}] $y_top [expr {$x + 0.115}] $bus_y(g:$gate)
+        via1 $x $bus_y(g:$gate)
+        rect metal1 [expr {$x_d - 0.115}] $y_bot [expr {$x_d + 0.115}] $bus_y($drain)
+        via1 $x_d $bus_y($drain)
+        if {$far eq ""} {
+            rect metal1 [expr {$x_s - 0.115}] $y_bot [expr {$x_s + 0.115}] $bus_y($source)
+            via1 $x_s $bus_y($source)
+        } else {
+            device sky130_fd_pr__res_high_po_0p35 $x_s $res_y l $res_l
+            set head [expr {$res_l / 2.0 + 1.0}]
+            rect metal1 [expr {$x_s - 0.115}] $y_bot [expr {$x_s + 0.115}] [expr {$res_y + $head}]
+            rect metal1 [expr {$x_s - 0.115}] [expr {$res_y - $head}] [expr {$x_s + 0.115}] $bus_y($far)
+            via1 $x_s $bus_y($far)
+            if {$source eq $drain} {
+                rect metal1 $x_s [expr {$y_bot - 0.5}] $x_d [expr {$y_bot - 0.27}]
+            }
+        }
+    }
+
+    # well tap strip, tied at its left end
+    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+    set sub [expr {$type eq "p" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$type eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    set x_tap [expr {$x0 - 2.0}]
+    rect $sub [expr {$x_tap - 0.3}] [expr {$tap_y - 0.205}] $x_end [expr {$tap_y + 0.205}]
+    rect $contact [expr {$x_tap - 0.18}] [expr {$tap_y - 0.085}] [expr {$x_end - 0.12}] [expr {$tap_y + 0.085}]
+    rect li [expr {$x_tap - 0.26}] [expr {$tap_y - 0.085}] [expr {$x_end - 0.04}] [expr {$tap_y + 0.085}]
+    mcon $x_tap $tap_y
+    via1 $x_tap $tap_y
+    bus $rail $tap_y $x_tap
+    if {$type eq "p"} {
+        rect nwell [expr {$x0 - 3.0}] [expr {$base - 0.6}] [expr {$x_end + 0.8}] [expr {$tap_y + 0.8}]
+    }
+    return [expr {$y + 1.0}]
+}
+
+# Guard ring of p tap in li around a rectangle, tied to VSS at its lower left
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psubdiff [expr {$a - 0.205}] [expr {$b - 0.205}] [expr {$c + 0.205}] [expr {$d + 0.205}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psubdiffcont [expr {$a + 0.2}] [expr {$b - 0.085}] [expr {$c - 0.2}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psubdiffcont [expr {$a - 0.085}] [expr {$b + 0.2}] [expr {$c + 0.085}] [expr {$d - 0.2}]
+    }
+    set x [expr {$x1 + 1.0}]
+    mcon $x $y1
+    via1 $x $y1
+    bus VSS $y1 [expr {$x + 0.2}]
+}
+
+# ============================================================================
+#  Floor plan
+# ============================================================================
+
+set column(en) 1.6
+set column(en_b) [expr {$column(en) + 2.58}]
+set index 0
+foreach net $trunks { set column($net) [expr {7.0 + 1.2 * $index}]; incr index }
+set x_rows [expr {$column(VSS) + 10.0}]
+
+# ============================================================================
+#  Enable inverter
+# ============================================================================
+
+set x [expr {$column(en) + 0.6}]
+box $x 0 $x 0
+getcell sky130_fd_sc_hd__inv_1 child 0 0 parent $x 0
+set x_tap [expr {$x + 1.38}]
+box $x_tap 0 $x_tap 0
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x_tap 0
+mcon [expr {$x + 0.445}] 1.19
+rect metal1 [expr {$column(en) - 0.15}] 1.04 [expr {$x + 0.59}] 1.34
+via1 $column(en) 1.19
+tap_trunk en 1.19
+mcon [expr {$x + 0.935}] 1.19
+rect metal1 [expr {$x + 0.79}] 1.04 [expr {$column(en_b) + 0.15}] 1.34
+via1 $column(en_b) 1.19
+tap_trunk en_b 1.19
+set x_rails [expr {$column(VSS) + 0.3}]
+rect metal1 $x -0.24 $x_rails 0.24
+rect metal1 $x 2.48 $x_rails 2.96
+rect nwell [expr {$x - 0.19}] 1.305 [expr {$x_tap + 0.65}] 2.91
+via1 $column(VSS) 0
+tap_trunk VSS 0
+via1 $column(VDD) 2.72
+tap_trunk VDD 2.72
+
+# ============================================================================
+#  Switches, clamp, M1 and cancel sink
+# ============================================================================
+
+lassign $size(switch) w l
+lassign $size(clamp) w_clamp l_clamp
+lassign $size(m1) w_m1 l_m1
+set units [list \
+    [list $w $l en_b ib VSS ""] \
+    [list $w $l en_b g2 VSS ""] \
+    [list $w_clamp $l_clamp ib VDD anode ""]]
+foreach finger {1 2 3 4} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
+set y [row n $x_rows 6.0 $units]
+
+lassign $size(cancel) w l
+set y [row n $x_rows $y [list [list $w $l ib cancel scn VSS]]]
+
+# ============================================================================
+#  I_B array and M2, inside the guard ring
+# ============================================================================
+
+set y_ring_low $y
+set y [expr {$y + 1.5}]
+lassign $size(sink) w l
+foreach line $sinks {
+    set units {}
+    foreach kind [split $line ""] {
+        switch $kind {
+            N { lappend units [list $w $l ib ib sn VSS] }
+            B { lappend units [list $w $l ib anode sn VSS] }
+            P { lappend units [list $w $l ib vbp sn VSS] }
+            D { lappend units [list $w $l VSS VSS VSS VSS] }
+        }
+    }
+    set y [row n $x_rows $y $units]
+    set x_ring_high [expr {$row_end + 1.5}]
+}
+lassign $size(m2) w l
+set units {}
+for {set finger 0} {$finger < 16} {incr finger} { lappend units [list $w $l g2m x anode ""] }
+set y [row n $x_rows $y $units]
+set x_ring_high [expr {max($x_ring_high, $row_end + 1.5)}]
+guard_ring [expr {$x_rows - 3.5}] $y_ring_low $x_ring_high [expr {$y + 0.5}]
+set y [expr {$y + 2.0}]
+
+# ============================================================================
+#  I_P array, header and Rc source
+# ============================================================================
+
+lassign $size(source) w l
+foreach line $sources {
+    set units {}
+    foreach kind [split $line ""] {
+        switch $kind {
+            Q { lappend units [list $w $l vbp vbp sp VDD] }
+            I { lappend units [list $w $l vbp x sp VDD] }
+            D { lappend units [list $w $l VDD VDD VDD VDD] }
+        }
+    }
+    set y [row p $x_rows $y $units]
+}
+
+lassign $size(switch) w l
+lassign $size(msrc) w_src l_src
+set units [list [list $w $l en VDD vbp ""]]
+foreach finger {1 2} { lappend units [list $w_src $l_src vbp VDD g2 ""] }
+set y [row p $x_rows $y $units]
+set y_top $y
+
+# ============================================================================
+#  Loop link, Rc and its capacitor
+# ============================================================================
+# The metal link from g2 to g2m is the loop break of the return-ratio bench.
+
+set y_link [expr {$y + 1.5}]
+set x_link [expr {$column(VSS) + 2.0}]
+device sky130_fd_pr__res_generic_m1 $x_link $y_link w 1 l 1
+rect metal1 [expr {$x_link - 0.5}] [expr {$y_link + 0.5}] [expr {$x_link + 0.5}] [expr {$y_link + 1.2}]
+rect metal1 [expr {$x_link - 0.5}] [expr {$y_link - 0.5}] [expr {$x_link + 0.5}] [expr {$y_link - 1.2}]
+via1 $x_link [expr {$y_link + 0.95}]
+bus g2 [expr {$y_link + 0.95}] [expr {$x_link + 0.2}]
+via1 $x_link [expr {$y_link - 0.95}]
+bus g2m [expr {$y_link - 0.95}] [expr {$x_link + 0.2}]
+
+# Rc stands upright right of the link; its lower end climbs to m4 and runs to
+# the capacitor's top plate.
+set x_rc [expr {$x_link + 4.0}]
+set y_rc [expr {$y_link + $rc_l / 2.0 + 2.5}]
+device sky130_fd_pr__res_high_po_1p41 $x_rc $y_rc l $rc_l
+set head [expr {$rc_l / 2.0 + 1.0}]
+via1 $x_rc [expr {$y_rc + $head}]
+bus g2 [expr {$y_rc + $head}] [expr {$x_rc + 0.2}]
+via1 $x_rc [expr {$y_rc - $head}]
+via2 $x_rc [expr {$y_rc - $head}]
+via3 $x_rc [expr {$y_rc - $head}]
+set y_top [expr {$y_rc + $head + 2.0}]
+
+lassign $crc_size w l
+set x_crc [expr {$x_ring_high + $w / 2.0 + 6.0}]
+set y_crc [expr {6.0 + $l / 2.0}]
+device sky130_fd_pr__cap_mim_m3_1 $x_crc $y_crc w $w l $l wmax $w lmax $l
+set x_plate [expr {$x_crc - $w / 2.0}]
+rect metal3 [expr {$column(VSS) - 0.25}] [expr {$y_crc - 5.0}] [expr {$x_plate - 0.5}] [expr {$y_crc - 3.0}]
+lappend span(VSS) [expr {$y_crc - 4.0}]
+set y_m4 [expr {$y_rc - $head}]
+rect metal4 [expr {$x_rc - 0.25}] [expr {$y_m4 - 1.0}] [expr {$x_plate + 5.0}] [expr {$y_m4 + 1.0}]
+rect metal4 [expr {$x_plate + 3.0}] [expr {$y_m4 + 1.0}] [expr {$x_plate + 5.0}] [expr {$y_crc + 20.0}]
+
+# ============================================================================
+#  Trunks and ports
+# ============================================================================
+
+foreach net [array names span] {
+    set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
+    if {$net in {VDD VSS anode x cancel en ib}} { set high [expr {$y_top + 2.0}] }
+    rect metal3 [expr {$column($net) - 0.25}] $low [expr {$column($net) + 0.25}] $high
+}
+
+set order 1
+foreach net {VDD VSS anode x cancel en ib} {
+    set x $column($net)
+    box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
+    label $net c metal3
+    port make $order
+    incr order
+}
+
+# ============================================================================
+#  Output
+# ============================================================================
+
+select top cell
+gds write pips_conveyor.gds
+quit -noprompt
