@@ -203,22 +203,26 @@ proc row {type x0 y0 units} {
     return [expr {$y + 1.0}]
 }
 
-# Guard ring of p tap in li around a rectangle, tied to VSS at its lower left
+# Guard ring of p tap with a metal1 ring over it, tied to VSS at its left corners
 proc guard_ring {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach {a b c d} $sides {
         rect psubdiff [expr {$a - 0.205}] [expr {$b - 0.205}] [expr {$c + 0.205}] [expr {$d + 0.205}]
-        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect li [expr {$a - 0.165}] [expr {$b - 0.165}] [expr {$c + 0.165}] [expr {$d + 0.165}]
+        rect metal1 [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
     }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+    foreach {a b c d} [lrange $sides 0 7] {
         rect psubdiffcont [expr {$a + 0.2}] [expr {$b - 0.085}] [expr {$c - 0.2}] [expr {$d + 0.085}]
+        rect mcon [expr {$a + 0.2}] [expr {$b - 0.085}] [expr {$c - 0.2}] [expr {$d + 0.085}]
     }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    foreach {a b c d} [lrange $sides 8 15] {
         rect psubdiffcont [expr {$a - 0.085}] [expr {$b + 0.2}] [expr {$c + 0.085}] [expr {$d - 0.2}]
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.6}] [expr {$c + 0.085}] [expr {$d - 0.6}]
     }
-    set x [expr {$x1 + 1.0}]
-    mcon $x $y1
-    via1 $x $y1
-    bus VSS $y1 [expr {$x + 0.2}]
+    foreach y [list $y1 $y2] {
+        via1 [expr {$x1 + 1.0}] $y
+        bus VSS $y [expr {$x1 + 1.2}]
+    }
 }
 
 # ============================================================================
