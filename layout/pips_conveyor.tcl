@@ -37,6 +37,7 @@ drc off
 units microns
 snap internal
 load pips_conveyor
+set row_right 0
 
 #  Drawing helpers
 # ============================================================================
@@ -144,6 +145,7 @@ proc row {type x0 y0 units} {
     }
     set x_end [expr {$x + $l / 2.0 + 0.7}]
     set ::row_end $x_end
+    set ::row_right [expr {max($::row_right, $x_end)}]
 
     set y $y0
     foreach net $below { set bus_y($net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
@@ -360,7 +362,7 @@ via3 $x_rc [expr {$y_rc - $head}]
 set y_top [expr {$y_rc + $head + 2.0}]
 
 lassign $crc_size w l
-set x_crc [expr {$x_ring_high + $w / 2.0 + 6.0}]
+set x_crc [expr {max($x_ring_high, $row_right) + $w / 2.0 + 6.0}]
 set y_crc [expr {6.0 + $l / 2.0}]
 device sky130_fd_pr__cap_mim_m3_1 $x_crc $y_crc w $w l $l wmax $w lmax $l
 set x_plate [expr {$x_crc - $w / 2.0}]

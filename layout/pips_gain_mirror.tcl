@@ -33,6 +33,7 @@ drc off
 units microns
 snap internal
 load pips_gain_mirror
+set row_right 0
 
 # ============================================================================
 #  Drawing helpers
@@ -141,6 +142,7 @@ proc row {type x0 y0 units} {
     }
     set x_end [expr {$x + $l / 2.0 + 0.7}]
     set ::row_end $x_end
+    set ::row_right [expr {max($::row_right, $x_end)}]
 
     set y $y0
     foreach net $below { set bus_y($net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
@@ -320,7 +322,7 @@ set y_top $y
 # reaches the m3 plate and x the m4 top plate straight from the channel.
 
 lassign $cc_size w l
-set x_cc [expr {$x_rows + 41 * 2.7 + $w / 2.0 + 6.0}]
+set x_cc [expr {$row_right + $w / 2.0 + 6.0}]
 set y_cc [expr {6.0 + $l / 2.0}]
 device sky130_fd_pr__cap_mim_m3_1 $x_cc $y_cc w $w l $l wmax $w lmax $l
 set x_plate [expr {$x_cc - $w / 2.0}]
