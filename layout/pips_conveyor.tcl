@@ -5,15 +5,15 @@
 # ============================================================================
 #  Sizes
 # ============================================================================
-#                  w      l
-set size(sink)   {2      8}
-set size(source) {8      4}
-set size(m1)     {10     0.5}
-set size(m2)     {15     0.15}
-set size(msrc)   {12     0.5}
-set size(clamp)  {2      0.5}
-set size(cancel) {0.42   20}
-set size(switch) {1      0.15}
+#                  w      l      fingers
+set size(sink)   {2      8      1}
+set size(source) {8      4      1}
+set size(m1)     {10     0.5    4}
+set size(m2)     {15     0.15   16}
+set size(msrc)   {12     0.5    2}
+set size(clamp)  {2      0.5    1}
+set size(cancel) {0.42   20     1}
+set size(switch) {1      0.15   1}
 set res_l        12
 set rc_l         15
 set crc_size     {70     71}
@@ -39,6 +39,7 @@ snap internal
 load pips_conveyor
 set row_right 0
 
+# ============================================================================
 #  Drawing helpers
 # ============================================================================
 
@@ -270,12 +271,12 @@ tap_trunk VDD 2.72
 
 lassign $size(switch) w l
 lassign $size(clamp) w_clamp l_clamp
-lassign $size(m1) w_m1 l_m1
+lassign $size(m1) w_m1 l_m1 fingers
 set units [list \
     [list $w $l en_b ib VSS ""] \
     [list $w $l en_b g2 VSS ""] \
     [list $w_clamp $l_clamp ib VDD anode ""]]
-foreach finger {1 2 3 4} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
+for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
 set y [row n $x_rows 6.0 $units]
 
 lassign $size(cancel) w l
@@ -301,9 +302,9 @@ foreach line $sinks {
     set y [row n $x_rows $y $units]
     set x_ring_high [expr {$row_end + 1.5}]
 }
-lassign $size(m2) w l
+lassign $size(m2) w l fingers
 set units {}
-for {set finger 0} {$finger < 16} {incr finger} { lappend units [list $w $l g2m x anode ""] }
+for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w $l g2m x anode ""] }
 set y [row n $x_rows $y $units]
 set x_ring_high [expr {max($x_ring_high, $row_end + 1.5)}]
 guard_ring [expr {$x_rows - 3.5}] $y_ring_low $x_ring_high [expr {$y + 0.5}]
@@ -327,9 +328,9 @@ foreach line $sources {
 }
 
 lassign $size(switch) w l
-lassign $size(msrc) w_src l_src
+lassign $size(msrc) w_src l_src fingers
 set units [list [list $w $l en VDD vbp ""]]
-foreach finger {1 2} { lappend units [list $w_src $l_src vbp VDD g2 ""] }
+for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_src $l_src vbp VDD g2 ""] }
 set y [row p $x_rows $y $units]
 set y_top $y
 

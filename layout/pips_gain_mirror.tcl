@@ -5,12 +5,12 @@
 # ============================================================================
 #  Sizes
 # ============================================================================
-#                  w      l
-set size(unit)   {12     1.5}
-set size(switch) {1      0.15}
-set size(goff)   {2      0.15}
-set size(bias)   {2      8}
-set size(md)     {10     0.15}
+#                  w      l      fingers
+set size(unit)   {12     1.5    1}
+set size(switch) {1      0.15   1}
+set size(goff)   {2      0.15   1}
+set size(bias)   {2      8      1}
+set size(md)     {10     0.15   4}
 set res_l        12
 set cc_size      {70     71}
 
@@ -268,11 +268,11 @@ foreach kind {D N N S N N N D} {
 set y [row n $x_rows 6.0 $bias]
 
 lassign $size(switch) w l
-lassign $size(md) w_md l_md
+lassign $size(md) w_md l_md fingers
 set switches {}
 foreach bit {0 1 2 3} { lappend switches [list $w $l g$bit g gs$bit ""] }
 lappend switches [list $w $l en_b ib VSS ""]
-foreach finger {1 2 3 4} { lappend switches [list $w_md $l_md x x gd ""] }
+for {set finger 0} {$finger < $fingers} {incr finger} { lappend switches [list $w_md $l_md x x gd ""] }
 set y [row n $x_rows $y $switches]
 
 lassign $size(goff) w_goff l_goff
