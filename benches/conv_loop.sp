@@ -1,7 +1,8 @@
 * conv_loop.sp   return ratio of the conveyor loop, Tian's method
 * ----------------------------------------------------------------------------
 
-.param cdet=30p idc=0 istep=0 vsum_level=1.0
+* cdet comes from the row (at), so the deck leaves it undefined.
+.param idc=0 istep=0 vsum_level=1.0
 
 * ============================================================================
 *  Supplies and bias

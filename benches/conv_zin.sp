@@ -1,7 +1,8 @@
 * conv_zin.sp   input impedance of the conveyor, 1 kHz to 20 MHz
 * ----------------------------------------------------------------------------
 
-.param cdet=30p vsum_level=1.0
+* cdet comes from the row (at), so the deck leaves it undefined.
+.param vsum_level=1.0
 
 * ============================================================================
 *  Supplies and bias

@@ -81,15 +81,15 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -300 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -270 2 0 {name=l56 sig_type=std_logic lab=g2}
 T {carries all of M1's 100 uA, so Rc needs no headroom} 1560 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -200 0 0 {name=RC W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -200 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -230 2 0 {name=l57 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1780 -200 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 -170 2 0 {name=l59 sig_type=std_logic lab=rc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -40 0 0 {name=CRC W=70 L=71 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -40 0 0 {name=CRC W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 -70 2 0 {name=l60 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 1800 -10 2 0 {name=l61 sig_type=std_logic lab=VSS}
-T {Rc 3.6 kohm AC coupled: gm1 Rc near 7 at signal} 1860 -260 0 0 0.3 0.3 {}
-T {frequencies, 10 pF puts its zero below crossover at 50 pF} 1860 -230 0 0 0.3 0.3 {}
+T {Rc AC coupled sets gm1 Rc at signal frequencies; Rc C_RC puts} 1860 -260 0 0 0.3 0.3 {}
+T {its zero well below crossover with 50 pF at ss_hot} 1860 -230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M1 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l62 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1580 0 0 0 {name=l63 sig_type=std_logic lab=anode}
@@ -137,3 +137,36 @@ C {capa.sym} 3500 0 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire load
 C {lab_pin.sym} 3500 -30 2 0 {name=l91 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3500 30 2 0 {name=l92 sig_type=std_logic lab=VSS}
 T {wire-load estimates} 3150 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 370 2 0 {name=l1021 sig_type=std_logic lab=en}
+C {lab_pin.sym} 80 400 0 0 {name=l1022 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 430 2 0 {name=l1023 sig_type=std_logic lab=dly}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 250 370 2 0 {name=l1024 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 250 430 2 0 {name=l1025 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDLYRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 2 0 {name=l1026 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 380 400 0 0 {name=l1027 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 420 400 2 0 {name=l1028 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 430 2 0 {name=l1029 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/nor2_1.sym} 600 400 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 380 0 0 {name=l1030 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 540 420 0 0 {name=l1031 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 660 400 2 0 {name=l1032 sig_type=std_logic lab=boost}
+C {sky130_stdcells/inv_1.sym} 800 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 400 0 0 {name=l1033 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 840 400 2 0 {name=l1034 sig_type=std_logic lab=boost_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MBVP L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 370 2 0 {name=l1035 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 980 400 0 0 {name=l1036 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1020 400 2 0 {name=l1037 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 430 2 0 {name=l1038 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MBIB L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 370 2 0 {name=l1039 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 400 0 0 {name=l1040 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1220 400 2 0 {name=l1041 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 430 2 0 {name=l1042 sig_type=std_logic lab=ib}
+T {Wake boost. The bias lines slew at their own 10 uA from the rails powered down} 40 520 0 0 0.3 0.3 {}
+T {(vbp carries about 10 pF of gate), which alone takes about 1 us. For one RC delay} 40 550 0 0 0.3 0.3 {}
+T {after en rises (about 0.2 us), MBVP pulls vbp low and MBIB pulls ib high, and} 40 580 0 0 0.3 0.3 {}
+T {each diode then settles its line in tens of ns.} 40 610 0 0 0.3 0.3 {}

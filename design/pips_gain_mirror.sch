@@ -56,7 +56,7 @@ C {lab_pin.sym} 400 90 2 0 {name=l37 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 380 120 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 150 2 0 {name=l39 sig_type=std_logic lab=VSS}
 T {level-shift bias 2 uA, one unit of the ib diode} 340 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MD L=0.15 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MD L=0.15 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 2 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 0 0 0 {name=l41 sig_type=std_logic lab=x}
 C {lab_pin.sym} 720 0 2 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -64,9 +64,9 @@ C {lab_pin.sym} 720 30 2 0 {name=l43 sig_type=std_logic lab=gd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC W=70 L=71 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 2 0 {name=l44 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 30 2 0 {name=l45 sig_type=std_logic lab=gd}
-T {x sits one NMOS VGS above the unit gate, so M2 keeps its drain} 640 -120 0 0 0.3 0.3 {}
-T {above the anode at the peak. CC 10 pF holds the shift during} 640 -90 0 0 0.3 0.3 {}
-T {the pulse and returns the gate charge to x, not to a rail.} 640 -60 0 0 0.3 0.3 {}
+T {x sits one NMOS VGS above the unit gate, so M2 keeps its drain. MD is wide} 640 -120 0 0 0.3 0.3 {}
+T {(deep weak inversion): x idles low enough that I_P stays saturated at ss_hot. CC 10 pF} 640 -90 0 0 0.3 0.3 {}
+T {holds the shift during the pulse and returns the gate charge to x, not to a rail.} 640 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MGOFF L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 2 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l47 sig_type=std_logic lab=en}
@@ -76,22 +76,22 @@ C {sky130_fd_pr/res_generic_m1.sym} 1300 0 0 0 {name=RW W=1 L=1 model=res_generi
 C {lab_pin.sym} 1300 -30 2 0 {name=l50 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1300 30 2 0 {name=l51 sig_type=std_logic lab=g}
 T {metal link: loop break point for the return-ratio bench} 1340 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l53 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1620 0 2 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 2 0 {name=l55 sig_type=std_logic lab=x}
-T {input, 96 units; unit W/L 12/1.5: overdrive of the 8/1 cut at 31 uA, ss_cold} 1540 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input, 96 units of W/L 12/0.75} 1540 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l57 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2020 0 2 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 30 2 0 {name=l59 sig_type=std_logic lab=sum}
 T {output, 6 fixed units: 1/16 at code 0} 1940 -80 0 0 0.3 0.3 {}
-T {L is 1.5 for output resistance. sum rises about 90 mV at a 5 ns full-scale peak,} 1540 -200 0 0 0.3 0.3 {}
-T {and with L 1 that put 16 pC in 5 ns 5 LSB below 16 pC in 10 ns. L 2 at the same} 1540 -170 0 0 0.3 0.3 {}
-T {W/L quadruples the gate charge and the mirror tail outlasts the window.} 1540 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L 0.75: the signal charges the unit gates through CC, and with L 1.5 that} 1540 -200 0 0 0.3 0.3 {}
+T {charge pulled x onto the anode at 16 pC in 5 ns and left a tail past the} 1540 -170 0 0 0.3 0.3 {}
+T {window at ss_hot. L 0.5 puts 8 pC 3 % high through the output conductance.} 1540 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l61 sig_type=std_logic lab=gs0}
 C {lab_pin.sym} 2420 0 2 0 {name=l62 sig_type=std_logic lab=VDD}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 2530 450 0 0 {name=l73 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2570 450 2 0 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2570 480 2 0 {name=l75 sig_type=std_logic lab=gs0}
 T {1 switched unit} 2340 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l77 sig_type=std_logic lab=gs1}
 C {lab_pin.sym} 2820 0 2 0 {name=l78 sig_type=std_logic lab=VDD}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 2930 450 0 0 {name=l89 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2970 450 2 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2970 480 2 0 {name=l91 sig_type=std_logic lab=gs1}
 T {2 switched units} 2740 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 0 0 0 {name=l93 sig_type=std_logic lab=gs2}
 C {lab_pin.sym} 3220 0 2 0 {name=l94 sig_type=std_logic lab=VDD}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 3330 450 0 0 {name=l105 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3370 450 2 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3370 480 2 0 {name=l107 sig_type=std_logic lab=gs2}
 T {4 switched units} 3140 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 0 0 0 {name=l109 sig_type=std_logic lab=gs3}
 C {lab_pin.sym} 3620 0 2 0 {name=l110 sig_type=std_logic lab=VDD}
@@ -178,7 +178,39 @@ T {8 switched units} 3540 -80 0 0 0.3 0.3 {}
 T {Switched units are cut at the gate. A drain switch at the 1.0 V summing level} 2340 560 0 0 0.3 0.3 {}
 T {can't be turned on at ss_cold (PMOS |Vth| near 1.0 V, NMOS body effect), and} 2340 590 0 0 0.3 0.3 {}
 T {a gate switch carries no DC current, so it adds no ratio error.} 2340 620 0 0 0.3 0.3 {}
-T {vsum is not used by this cut: x follows the gate through the level shift.} 2340 650 0 0 0.3 0.3 {}
+T {vsum is not used: x follows the gate through the level shift.} 2340 650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=MXOFF L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 270 2 0 {name=l1001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 300 0 0 {name=l1002 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 300 2 0 {name=l1003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 330 2 0 {name=l1004 sig_type=std_logic lab=x}
+T {x at VDD powered down, so no drain junction forward-biases} 1040 380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 370 2 0 {name=l1005 sig_type=std_logic lab=en}
+C {lab_pin.sym} 80 400 0 0 {name=l1006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 430 2 0 {name=l1007 sig_type=std_logic lab=dly}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 250 370 2 0 {name=l1008 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 250 430 2 0 {name=l1009 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDLYRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 2 0 {name=l1010 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 380 400 0 0 {name=l1011 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 420 400 2 0 {name=l1012 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 430 2 0 {name=l1013 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/nor2_1.sym} 600 400 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 380 0 0 {name=l1014 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 540 420 0 0 {name=l1015 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 660 400 2 0 {name=l1016 sig_type=std_logic lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBST L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 2 0 {name=l1017 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 780 400 0 0 {name=l1018 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 820 400 2 0 {name=l1019 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 430 2 0 {name=l1020 sig_type=std_logic lab=VSS}
+T {Wake boost. CC loses its level shift powered down, and MS alone (2 uA) takes} 40 620 0 0 0.3 0.3 {}
+T {about 3 us to recharge it. For one RC delay after en rises (about 0.2 us), MBST} 40 650 0 0 0.3 0.3 {}
+T {pulls gd low and overcharges CC, and MD then returns the shift within 0.5 us.} 40 680 0 0 0.3 0.3 {}
+T {MDLYRST empties the delay at once when en falls, so a short power-down} 40 710 0 0 0.3 0.3 {}
+T {still gets a full boost.} 40 740 0 0 0.3 0.3 {}
 C {capa.sym} 4200 0 0 0 {name=CWX m=1 value=50f footprint=1206 device="wire load"}
 C {lab_pin.sym} 4200 -30 2 0 {name=l124 sig_type=std_logic lab=x}
 C {lab_pin.sym} 4200 30 2 0 {name=l125 sig_type=std_logic lab=VSS}
