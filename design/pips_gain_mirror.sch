@@ -96,12 +96,12 @@ C {lab_pin.sym} 2420 -30 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l61 sig_type=std_logic lab=gs0}
 C {lab_pin.sym} 2420 0 2 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 30 2 0 {name=l63 sig_type=std_logic lab=sum}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MTN0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MTN0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 220 2 0 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2380 250 0 0 {name=l65 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2420 250 2 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 280 2 0 {name=l67 sig_type=std_logic lab=gs0}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 250 0 0 {name=MTP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 250 0 0 {name=MTP0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 220 2 0 {name=l68 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2530 250 0 0 {name=l69 sig_type=std_logic lab=g0_b}
 C {lab_pin.sym} 2570 250 2 0 {name=l70 sig_type=std_logic lab=VDD}
@@ -117,12 +117,12 @@ C {lab_pin.sym} 2820 -30 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l77 sig_type=std_logic lab=gs1}
 C {lab_pin.sym} 2820 0 2 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 30 2 0 {name=l79 sig_type=std_logic lab=sum}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MTN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MTN1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 220 2 0 {name=l80 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2780 250 0 0 {name=l81 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2820 250 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 280 2 0 {name=l83 sig_type=std_logic lab=gs1}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 250 0 0 {name=MTP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 250 0 0 {name=MTP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2970 220 2 0 {name=l84 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2930 250 0 0 {name=l85 sig_type=std_logic lab=g1_b}
 C {lab_pin.sym} 2970 250 2 0 {name=l86 sig_type=std_logic lab=VDD}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 3220 -30 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 0 0 0 {name=l93 sig_type=std_logic lab=gs2}
 C {lab_pin.sym} 3220 0 2 0 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 30 2 0 {name=l95 sig_type=std_logic lab=sum}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MTN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MTN2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 220 2 0 {name=l96 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3180 250 0 0 {name=l97 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3220 250 2 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 280 2 0 {name=l99 sig_type=std_logic lab=gs2}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 250 0 0 {name=MTP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3350 250 0 0 {name=MTP2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3370 220 2 0 {name=l100 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3330 250 0 0 {name=l101 sig_type=std_logic lab=g2_b}
 C {lab_pin.sym} 3370 250 2 0 {name=l102 sig_type=std_logic lab=VDD}
@@ -159,12 +159,12 @@ C {lab_pin.sym} 3620 -30 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 0 0 0 {name=l109 sig_type=std_logic lab=gs3}
 C {lab_pin.sym} 3620 0 2 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 30 2 0 {name=l111 sig_type=std_logic lab=sum}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=MTN3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=MTN3 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 220 2 0 {name=l112 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3580 250 0 0 {name=l113 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 3620 250 2 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 280 2 0 {name=l115 sig_type=std_logic lab=gs3}
-C {sky130_fd_pr/pfet_01v8.sym} 3750 250 0 0 {name=MTP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 250 0 0 {name=MTP3 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3770 220 2 0 {name=l116 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3730 250 0 0 {name=l117 sig_type=std_logic lab=g3_b}
 C {lab_pin.sym} 3770 250 2 0 {name=l118 sig_type=std_logic lab=VDD}
@@ -177,8 +177,9 @@ C {lab_pin.sym} 3770 480 2 0 {name=l123 sig_type=std_logic lab=gs3}
 T {8 switched units} 3540 -80 0 0 0.3 0.3 {}
 T {Switched units are cut at the gate. A drain switch at the 1.0 V summing level} 2340 560 0 0 0.3 0.3 {}
 T {can't be turned on at ss_cold (PMOS |Vth| near 1.0 V, NMOS body effect), and} 2340 590 0 0 0.3 0.3 {}
-T {a gate switch carries no DC current, so it adds no ratio error.} 2340 620 0 0 0.3 0.3 {}
-T {vsum is not used: x follows the gate through the level shift.} 2340 650 0 0 0.3 0.3 {}
+T {a gate switch carries no DC current, so it adds no ratio error. Its width grows} 2340 620 0 0 0.3 0.3 {}
+T {with the group (2 um a unit): with 1 um switches the 8-unit gates lagged the pulse and code 8 lost 7 % of its charge.} 2340 680 0 0 0.3 0.3 {}
+T {vsum is not used: x follows the gate through the level shift.} 2340 710 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=MXOFF L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 2 0 {name=l1001 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 300 0 0 {name=l1002 sig_type=std_logic lab=en}

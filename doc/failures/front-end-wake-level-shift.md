@@ -2,30 +2,30 @@
 
 With the front end into an ideal virtual ground at gain code 15 (`wk2`, tt), the
 summing-node idle current was 781 nA 1.5 us after en rose and reached its final
-981.5 nA only after about 5 us. After a 1 us power-down it was 593 nA 1 us after
-wake.
+981.5 nA only after about 5 us. x sat at 0.94 V just after enable and climbed to
+1.55 V over 4 us: the 10 pF level-shift capacitor CC between x and the unit gates
+lost its voltage powered down (the gates were pulled to VDD and x followed them, up
+to 2.27 V, which forward-biased the PMOS drains) and was recharged only by the 2 uA
+level-shift bias. The same recharge is what conv8 read at ss_cold (-41.5 % against
+-20 %).
 
-The gate node gd of the mirror units settles within 1.5 us (0.958 V against a final
-0.948 V). The node x lags. It sits at 0.94 V just after enable and climbs to 1.55 V
-over 4 us, because the 10 pF level-shift capacitor between x and gd holds no
-voltage after power-down (gd is pulled to VDD and x follows it, up to 2.27 V after
-1 us) and it is charged only by the imbalance current of the loop, about 1.5 uA.
+Two wake boosts were tried on a netlist copy first: ten more 2 uA units sinking at
+the gates for one RC delay after enable (0.5 us, then 2 us). Both were too weak
+(891 nA and 965 nA 1.5 us after enable), and after a 1 us power-down the RC had not
+discharged, so the boost was cut short.
 
-No fix was verified in this pass. A wake boost of the 2 uA level-shift sink for the
-first 0.5 us, timed by a kit RC and inverter, or a power-down state that holds x one
-NMOS VGS above gd, are the candidates.
+The front end now does three things. Powered down, x is pulled to VDD (MXOFF), so
+it is defined and no junction conducts. For one RC delay after en rises (about
+0.2 us), a strong sink (MBST) pulls the unit gates low and overcharges CC, and the
+level-shift diode MD returns the excess within a few hundred ns. In the conveyor, the
+bias lines were the next limit: vbp carries about 10 pF of gate and slewed from VDD
+at its own 10 uA for about 1 us, so the anode was not charged until 0.7 us. MBVP and
+MBIB pull vbp and ib towards their levels for the same delay. Both delays are reset
+at once when en falls, so a short power-down gets a full boost.
 
-Two wake boosts were tried on a netlist copy only (`wk2` with /tmp/frontend2/nl, tt).
-Ten more 2 uA units sink gd while en is high and a kit RC of en is still low (nor2_1).
-With an RC of about 0.5 us the current was 891 nA 1.5 us after enable. With about
-2 us it was 965 nA at 1.5 us and 980.8 nA at 2 us. After a 1 us power-down, the RC
-has not discharged and the boost is cut short (582 nA 1 us after wake). The boost
-must be reset quickly on power-down before it can be kept.
-
-The same recharge is what conv8 reads at ss_cold (the signoff run of this landing,
--41.5 % against -20 %). A probe copy of that bench (the same deck with x, the anode,
-the summing node and the integrator output saved) shows x and the anode together at
-0.45 V at the first conversion, 1.9 us after enable, and 0.52 V at the 8 pC one,
-rising about 0.12 V/us, so M2 has no drain voltage and the conveyor has not yet
-reached its operating point when the charge arrives. The summing node itself sits at
-0.906 V. The fix is the one above; it is still open and listed.
+fe_wake compares a front end enabled at 0.1 us (and again after a 1 us power-down)
+with one enabled from the start, for an 8 pC pulse 1.0 us after each enable. In the
+signoff run of this change the first pulse differed by -0.85, -0.09, -2.20, +0.22 and
+-0.86 LSB (tt, ss_cold, ss_hot, ff_cold, ff_hot), with x within 7 mV. ss_hot misses
+1 LSB at 1.0 us; the residue is an idle-current difference of 37 nA that is still
+settling.
