@@ -127,16 +127,6 @@ C {lab_pin.sym} 2900 90 2 0 {name=l84 sig_type=std_logic lab=scn}
 C {lab_pin.sym} 2880 120 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2900 150 2 0 {name=l86 sig_type=std_logic lab=VSS}
 T {cancel about 0.19 uA at tt, ratio of the ib diode} 2860 200 0 0 0.3 0.3 {}
-C {capa.sym} 3200 0 0 0 {name=CWA m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3200 -30 2 0 {name=l87 sig_type=std_logic lab=anode}
-C {lab_pin.sym} 3200 30 2 0 {name=l88 sig_type=std_logic lab=VSS}
-C {capa.sym} 3350 0 0 0 {name=CWX m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3350 -30 2 0 {name=l89 sig_type=std_logic lab=x}
-C {lab_pin.sym} 3350 30 2 0 {name=l90 sig_type=std_logic lab=VSS}
-C {capa.sym} 3500 0 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3500 -30 2 0 {name=l91 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 3500 30 2 0 {name=l92 sig_type=std_logic lab=VSS}
-T {wire-load estimates} 3150 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 2 0 {name=l1021 sig_type=std_logic lab=en}
 C {lab_pin.sym} 80 400 0 0 {name=l1022 sig_type=std_logic lab=VSS}

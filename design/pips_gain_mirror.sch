@@ -212,13 +212,3 @@ T {about 3 us to recharge it. For one RC delay after en rises (about 0.2 us), MB
 T {pulls gd low and overcharges CC, and MD then returns the shift within 0.5 us.} 40 680 0 0 0.3 0.3 {}
 T {MDLYRST empties the delay at once when en falls, so a short power-down} 40 710 0 0 0.3 0.3 {}
 T {still gets a full boost.} 40 740 0 0 0.3 0.3 {}
-C {capa.sym} 4200 0 0 0 {name=CWX m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4200 -30 2 0 {name=l124 sig_type=std_logic lab=x}
-C {lab_pin.sym} 4200 30 2 0 {name=l125 sig_type=std_logic lab=VSS}
-C {capa.sym} 4350 0 0 0 {name=CWG m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4350 -30 2 0 {name=l126 sig_type=std_logic lab=g}
-C {lab_pin.sym} 4350 30 2 0 {name=l127 sig_type=std_logic lab=VSS}
-C {capa.sym} 4500 0 0 0 {name=CWS m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4500 -30 2 0 {name=l128 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 4500 30 2 0 {name=l129 sig_type=std_logic lab=VSS}
-T {wire-load estimates} 4150 80 0 0 0.3 0.3 {}
