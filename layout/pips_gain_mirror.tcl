@@ -6,13 +6,21 @@
 #  Sizes
 # ============================================================================
 #                  w      l      fingers
-set size(unit)   {12     1.5    1}
-set size(switch) {1      0.15   1}
-set size(goff)   {2      0.15   1}
+set size(unit)   {12     0.75   1}
 set size(bias)   {2      8      1}
-set size(md)     {10     0.15   4}
+set size(md)     {10     0.15   60}
+set size(off)    {1      0.15   1}
+set size(goff)   {2      0.15   1}
+set size(xoff)   {2      0.15   1}
+set size(boost)  {2      1      1}
+set size(pullup) {1      0.15   1}
+set switch_w     {2      4      8      16}
+set switch_l     0.15
+set finger_w     8
 set res_l        12
+set delay_l      131.25
 set cc_size      {70     71}
+set delay_size   {32     32}
 
 # Unit array: I input (x), O fixed output, 0 to 3 switched outputs (sum), D dummy.
 # The pattern is point-symmetric about the centre unit, so every group's
@@ -25,15 +33,15 @@ set array {
     DDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDDD
 }
 
-# Channel of m3 trunks, left to right; inverter nets get their own columns.
+# Channel of m3 trunks, left to right, after the logic row's own columns
 set trunks {x sum VDD VSS g gs0 gs1 gs2 gs3 ib gd}
-set inverters {en g0 g1 g2 g3}
 
 drc off
 units microns
 snap internal
 load pips_gain_mirror
 set row_right 0
+set jumpers {}
 
 # ============================================================================
 #  Drawing helpers
@@ -75,9 +83,14 @@ proc mcon {x y} {
     pad metal1 $x $y 0.115 0.145
 }
 
-# Kit device with its origin at x y; each size is generated once.
+# Kit device with its origin at x y, turned by orient; each size is generated once.
 proc device {kind x y args} {
     global made
+    set orient 0
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        set args [dict remove $args orient]
+    }
     set key "$kind $args"
     if {![info exists made($key)]} {
         set params [sky130::${kind}_defaults]
@@ -91,14 +104,25 @@ proc device {kind x y args} {
         delete
     }
     box $x $y $x $y
-    getcell $made($key) child 0 0 parent $x $y
+    getcell $made($key) $orient child 0 0 parent $x $y
 }
 
-# Connection of a net's trunk at height y
+# Trunk contacts: a column at height y, through via2 or via3
+proc tap_column {x y} {
+    global span
+    via2 $x $y
+    lappend span($x) $y
+}
+
 proc tap_trunk {net y} {
+    global column
+    tap_column $column($net) $y
+}
+
+proc tap_trunk3 {net y} {
     global column span
-    via2 $column($net) $y
-    lappend span($net) $y
+    via3 $column($net) $y
+    lappend span($column($net)) $y
 }
 
 # Horizontal m2 bus from the net's trunk to x_end
@@ -106,6 +130,101 @@ proc bus {net y x_end} {
     global column
     rect metal2 [expr {$column($net) - 0.3}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
     tap_trunk $net $y
+}
+
+# Kit logic cell at x on the bottom row, with its own tap cell. Each pin is
+# {way offset net}: left and right pins leave on m1 to a column beside the
+# cell, an up pin climbs on m2 to a column above it. A net met again gets a
+# second column, joined to its first by an m4 jumper.
+proc logic_cell {name x pins} {
+    global column jumpers
+    box $x 0 $x 0
+    getcell sky130_fd_sc_hd__$name child 0 0 parent $x 0
+    set x_tap [expr {$x + 1.38}]
+    box $x_tap 0 $x_tap 0
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x_tap 0
+    foreach pin $pins {
+        lassign $pin way offset net
+        set x_pin [expr {$x + $offset}]
+        mcon $x_pin 1.19
+        switch $way {
+            left {
+                set x_column [expr {$x - 0.6}]
+                rect metal1 [expr {$x_column - 0.15}] 1.04 [expr {$x_pin + 0.145}] 1.34
+                via1 $x_column 1.19
+                tap_column $x_column 1.19
+            }
+            right {
+                set x_column [expr {$x + 1.98}]
+                rect metal1 [expr {$x_pin - 0.145}] 1.04 [expr {$x_column + 0.15}] 1.34
+                via1 $x_column 1.19
+                tap_column $x_column 1.19
+            }
+            up {
+                set x_column $x_pin
+                via1 $x_pin 1.19
+                rect metal2 [expr {$x_pin - 0.13}] 1.19 [expr {$x_pin + 0.13}] 3.5
+                tap_column $x_column 3.5
+            }
+        }
+        if {[info exists column($net)]} {
+            lappend jumpers [list $net $x_column]
+        } else {
+            set column($net) $x_column
+        }
+    }
+}
+
+# Rails and well of the logic row from x1 to the supply trunks, and the jumpers
+proc logic_rails {x1 x2} {
+    global column jumpers
+    set x_rails [expr {max($column(VDD), $column(VSS)) + 0.3}]
+    rect metal1 $x1 -0.24 $x_rails 0.24
+    rect metal1 $x1 2.48 $x_rails 2.96
+    rect nwell [expr {$x1 - 0.19}] 1.305 $x2 2.91
+    via1 $column(VSS) 0
+    tap_trunk VSS 0
+    via1 $column(VDD) 2.72
+    tap_trunk VDD 2.72
+    set y 3.9
+    foreach jumper $jumpers {
+        lassign $jumper net x
+        tap_trunk3 $net $y
+        via3 $x $y
+        lappend ::span($x) $y
+        rect metal4 [expr {min($x, $column($net)) - 0.25}] [expr {$y - 0.25}] \
+            [expr {max($x, $column($net)) + 0.25}] [expr {$y + 0.25}]
+        set y [expr {$y + 0.9}]
+    }
+}
+
+# MIM capacitor turned so its bottom-plate strip faces the channel; the bottom
+# net arrives on m4 at mid height. The top plate is reached from above by
+# mim_top.
+proc mim {x y w l bottom} {
+    global column
+    device sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l wmax $w lmax $l orient 180
+    tap_trunk3 $bottom $y
+    rect metal4 [expr {$column($bottom) - 0.25}] [expr {$y - 1.0}] [expr {$x - $w / 2.0 - 0.5}] [expr {$y + 1.0}]
+}
+
+proc mim_top {x y l x_from y_from} {
+    rect metal4 $x_from [expr {$y_from - 0.5}] [expr {$x + 1.0}] [expr {$y_from + 0.5}]
+    rect metal4 [expr {$x - 1.0}] [expr {$y + $l / 2.0 - 4.0}] [expr {$x + 1.0}] [expr {$y_from + 0.5}]
+}
+
+# Straight resistor standing at x from y, its lower end to net_low and its
+# upper end to net_high through m2 jogs to their trunks
+proc resistor {kind x y l net_low net_high} {
+    global column
+    set y_mid [expr {$y + $l / 2.0 + 1.0}]
+    device sky130_fd_pr__$kind $x $y_mid l $l
+    foreach net [list $net_low $net_high] y_end [list $y [expr {$y + $l + 2.0}]] {
+        via1 $x $y_end
+        rect metal2 [expr {min($x, $column($net)) - 0.3}] [expr {$y_end - 0.25}] \
+            [expr {max($x, $column($net)) + 0.3}] [expr {$y_end + 0.25}]
+        tap_trunk $net $y_end
+    }
 }
 
 # ============================================================================
@@ -159,7 +278,7 @@ proc row {type x0 y0 units} {
     # devices and their stubs
     foreach unit $units x $xs {
         lassign $unit w l gate drain source far
-        set y_dev [expr {$base + $w / 2.0 + 0.2}]
+        set y_dev [expr {$base + $w_max - $w / 2.0 + 0.2}]
         device sky130_fd_pr__${type}fet_01v8 $x $y_dev w $w l $l
         set x_s [expr {$x - $l / 2.0 - 0.145}]
         set x_d [expr {$x + $l / 2.0 + 0.145}]
@@ -203,86 +322,73 @@ proc row {type x0 y0 units} {
 }
 
 # ============================================================================
-#  Floor plan
+#  Logic row and floor plan
 # ============================================================================
+# Kit cells along the bottom: the boost gate, then the enable and code
+# inverters. The delay resistor stands left of them.
 
-set index 0
-foreach net $trunks { set column($net) [expr {6.0 + 4.0 * [llength $inverters] + 1.2 * $index}]; incr index }
-set index 0
-foreach net $inverters {
-    set column($net) [expr {1.6 + 4.0 * $index}]
-    set column(${net}_b) [expr {$column($net) + 2.58}]
-    incr index
+set x_cells 5.0
+logic_cell nor2_1 $x_cells {{left 0.23 dly} {up 0.69 boost} {right 1.15 en_b}}
+set x $x_cells
+foreach net {en g0 g1 g2 g3} {
+    set x [expr {$x + 4.0}]
+    logic_cell inv_1 $x [list [list left 0.445 $net] [list right 0.935 ${net}_b]]
 }
+set index 0
+foreach net $trunks { set column($net) [expr {$x + 4.0 + 1.2 * $index}]; incr index }
+logic_rails $x_cells [expr {$x + 2.03}]
 set x_rows [expr {$column(gd) + 4.0}]
 
-# ============================================================================
-#  Enable and code inverters
-# ============================================================================
-# Kit inverters in a row along the bottom of the channel, each with its own
-# tap cell; A and Y reach their trunks through m1 and stacked vias.
-
-set y_cells 0.0
-set index 0
-foreach net $inverters {
-    set x [expr {$column($net) + 0.6}]
-    box $x $y_cells $x $y_cells
-    getcell sky130_fd_sc_hd__inv_1 child 0 0 parent $x $y_cells
-    set x_tap [expr {$x + 1.38}]
-    box $x_tap $y_cells $x_tap $y_cells
-    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x_tap $y_cells
-    set y_pin [expr {$y_cells + 1.19}]
-    mcon [expr {$x + 0.445}] $y_pin
-    rect metal1 [expr {$column($net) - 0.15}] [expr {$y_pin - 0.15}] [expr {$x + 0.59}] [expr {$y_pin + 0.15}]
-    via1 $column($net) $y_pin
-    tap_trunk $net $y_pin
-    mcon [expr {$x + 0.935}] $y_pin
-    rect metal1 [expr {$x + 0.79}] [expr {$y_pin - 0.15}] [expr {$column(${net}_b) + 0.15}] [expr {$y_pin + 0.15}]
-    via1 $column(${net}_b) $y_pin
-    tap_trunk ${net}_b $y_pin
-    incr index
-}
-set x_cells_end [expr {$column(g3_b) + 1.0}]
-set x_rails [expr {$column(VSS) + 0.3}]
-rect metal1 [expr {$column(en) + 0.6}] [expr {$y_cells - 0.24}] $x_rails [expr {$y_cells + 0.24}]
-rect metal1 [expr {$column(en) + 0.6}] [expr {$y_cells + 2.48}] $x_rails [expr {$y_cells + 2.96}]
-rect nwell [expr {$column(en) + 0.41}] [expr {$y_cells + 1.305}] [expr {$x_cells_end - 0.5}] [expr {$y_cells + 2.91}]
-via1 $column(VSS) $y_cells
-tap_trunk VSS $y_cells
-via1 $column(VDD) [expr {$y_cells + 2.72}]
-tap_trunk VDD [expr {$y_cells + 2.72}]
+resistor res_high_po_0p35 2.0 4.4 $delay_l en dly
 
 # ============================================================================
 #  Bias units, switches and level shift
 # ============================================================================
 
 lassign $size(bias) w l
-set bias {}
+set units {}
 foreach kind {D N N S N N N D} {
     switch $kind {
-        N { lappend bias [list $w $l ib ib sn VSS] }
-        S { lappend bias [list $w $l ib gd ss VSS] }
-        D { lappend bias [list $w $l VSS VSS VSS VSS] }
+        N { lappend units [list $w $l ib ib sn VSS] }
+        S { lappend units [list $w $l ib gd ss VSS] }
+        D { lappend units [list $w $l VSS VSS VSS VSS] }
     }
 }
-set y [row n $x_rows 6.0 $bias]
+set y [row n $x_rows 6.0 $units]
 
-lassign $size(switch) w l
-lassign $size(md) w_md l_md fingers
-set switches {}
-foreach bit {0 1 2 3} { lappend switches [list $w $l g$bit g gs$bit ""] }
-lappend switches [list $w $l en_b ib VSS ""]
-for {set finger 0} {$finger < $fingers} {incr finger} { lappend switches [list $w_md $l_md x x gd ""] }
-set y [row n $x_rows $y $switches]
-
-lassign $size(goff) w_goff l_goff
-set switches {}
-foreach bit {0 1 2 3} {
-    lappend switches [list $w $l g${bit}_b g gs$bit ""]
-    lappend switches [list $w $l g$bit VDD gs$bit ""]
+set units {}
+foreach bit {0 1 2 3} width $switch_w {
+    set fingers [expr {max(1, int(ceil($width / double($finger_w))))}]
+    set w [expr {$width / double($fingers)}]
+    for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w $switch_l g$bit g gs$bit ""] }
 }
-lappend switches [list $w_goff $l_goff en gd VDD ""]
-set y [row p $x_rows $y $switches]
+lassign $size(off) w l
+lappend units [list $w $l en_b ib VSS ""] [list $w $l en_b dly VSS ""]
+lassign $size(boost) w l
+lappend units [list $w $l boost gd VSS ""]
+set y [row n $x_rows $y $units]
+
+# MD in two rows of fingers
+lassign $size(md) w l fingers
+foreach half {0 1} {
+    set units {}
+    for {set finger 0} {$finger < $fingers / 2} {incr finger} { lappend units [list $w $l x x gd ""] }
+    set y [row n $x_rows $y $units]
+}
+
+set units {}
+lassign $size(pullup) w_up l_up
+foreach bit {0 1 2 3} width $switch_w {
+    set fingers [expr {max(1, int(ceil($width / double($finger_w))))}]
+    set w [expr {$width / double($fingers)}]
+    for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w $switch_l g${bit}_b gs$bit g ""] }
+    lappend units [list $w_up $l_up g$bit gs$bit VDD ""]
+}
+lassign $size(goff) w l
+lappend units [list $w $l en gd VDD ""]
+lassign $size(xoff) w l
+lappend units [list $w $l en x VDD ""]
+set y [row p $x_rows $y $units]
 
 # metal link from g to gd, the loop break of the return-ratio bench
 set y_link [expr {$y + 1.0}]
@@ -316,41 +422,44 @@ foreach line [lreverse $array] {
 set y_top $y
 
 # ============================================================================
-#  Level-shift capacitor
+#  Level-shift and delay capacitors
 # ============================================================================
-# Placed right of the rows with its bottom-plate strip facing away, so gd
-# reaches the m3 plate and x the m4 top plate straight from the channel.
 
 lassign $cc_size w l
-set x_cc [expr {$row_right + $w / 2.0 + 6.0}]
-set y_cc [expr {6.0 + $l / 2.0}]
-device sky130_fd_pr__cap_mim_m3_1 $x_cc $y_cc w $w l $l wmax $w lmax $l
-set x_plate [expr {$x_cc - $w / 2.0}]
-rect metal3 [expr {$column(gd) - 0.25}] [expr {$y_cc - 5.0}] [expr {$x_plate - 0.5}] [expr {$y_cc - 3.0}]
-lappend span(gd) [expr {$y_cc - 4.0}]
-via3 $column(x) [expr {$y_cc + 4.0}]
-lappend span(x) [expr {$y_cc + 4.0}]
-rect metal4 [expr {$column(x) - 0.25}] [expr {$y_cc + 3.0}] [expr {$x_plate + 5.0}] [expr {$y_cc + 5.0}]
+set x_cap [expr {$row_right + $w / 2.0 + 6.0}]
+set y_cap [expr {7.0 + $l / 2.0}]
+mim $x_cap $y_cap $w $l gd
+set y_from [expr {$y_cap + $l / 2.0 + 2.0}]
+tap_trunk3 x $y_from
+mim_top $x_cap $y_cap $l [expr {$column(x) - 0.25}] $y_from
+
+set y_cap [expr {$y_from + 8.0 + [lindex $delay_size 1] / 2.0}]
+lassign $delay_size w l
+mim $x_cap $y_cap $w $l VSS
+set y_from [expr {$y_cap + $l / 2.0 + 2.0}]
+tap_trunk3 dly $y_from
+mim_top $x_cap $y_cap $l [expr {$column(dly) - 0.25}] $y_from
+set y_top [expr {max($y_top, $y_from + 1.0)}]
 
 # ============================================================================
 #  Trunks and ports
 # ============================================================================
 
-foreach net [array names span] {
-    set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
-    if {$net in {VDD VSS x sum ib en g0 g1 g2 g3}} { set high [expr {$y_top + 2.0}] }
-    rect metal3 [expr {$column($net) - 0.25}] $low [expr {$column($net) + 0.25}] $high
+set ports {VDD VSS x sum vsum g3 g2 g1 g0 en ib}
+foreach x [array names span] {
+    set low [expr {[tcl::mathfunc::min {*}$span($x)] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$span($x)] + 0.25}]
+    foreach net $ports {
+        if {[info exists column($net)] && $column($net) == $x} { set high [expr {$y_top + 2.0}] }
+    }
+    rect metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
 }
 
+set column(vsum) [expr {$column(gd) + 1.2}]
+rect metal3 [expr {$column(vsum) - 0.25}] [expr {$y_top + 0.5}] [expr {$column(vsum) + 0.25}] [expr {$y_top + 2.0}]
 set order 1
-foreach net {VDD VSS x sum vsum g3 g2 g1 g0 en ib} {
-    if {$net eq "vsum"} {
-        set x [expr {$column(gd) + 1.2}]
-        rect metal3 [expr {$x - 0.25}] [expr {$y_top + 0.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
-    } else {
-        set x $column($net)
-    }
+foreach net $ports {
+    set x $column($net)
     box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
     label $net c metal3
     port make $order
