@@ -13,10 +13,13 @@ set size(m2)     {15     0.15   16}
 set size(msrc)   {12     0.5    2}
 set size(clamp)  {2      0.5    1}
 set size(cancel) {0.42   20     1}
-set size(switch) {1      0.15   1}
+set size(off)    {1      0.15   1}
+set size(boost)  {1      2      1}
 set res_l        12
-set rc_l         15
-set crc_size     {70     71}
+set rc_l         10
+set delay_l      131.25
+set crc_size     {100    100}
+set delay_size   {32     32}
 
 # Sink units under ib: N its diode, B the I_B array, P the I_P reference, D dummy.
 set sinks {
@@ -30,7 +33,7 @@ set sources {
     DIIIIIQIIIIIIQIIIIID
 }
 
-# Channel of m3 trunks, left to right; VSS is last so it reaches the capacitor.
+# Channel of m3 trunks, left to right, after the logic row's own columns
 set trunks {ib anode x cancel g2 g2m vbp VDD VSS}
 
 drc off
@@ -38,6 +41,7 @@ units microns
 snap internal
 load pips_conveyor
 set row_right 0
+set jumpers {}
 
 # ============================================================================
 #  Drawing helpers
@@ -79,9 +83,14 @@ proc mcon {x y} {
     pad metal1 $x $y 0.115 0.145
 }
 
-# Kit device with its origin at x y; each size is generated once.
+# Kit device with its origin at x y, turned by orient; each size is generated once.
 proc device {kind x y args} {
     global made
+    set orient 0
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        set args [dict remove $args orient]
+    }
     set key "$kind $args"
     if {![info exists made($key)]} {
         set params [sky130::${kind}_defaults]
@@ -95,14 +104,25 @@ proc device {kind x y args} {
         delete
     }
     box $x $y $x $y
-    getcell $made($key) child 0 0 parent $x $y
+    getcell $made($key) $orient child 0 0 parent $x $y
 }
 
-# Connection of a net's trunk at height y
+# Trunk contacts: a column at height y, through via2 or via3
+proc tap_column {x y} {
+    global span
+    via2 $x $y
+    lappend span($x) $y
+}
+
 proc tap_trunk {net y} {
+    global column
+    tap_column $column($net) $y
+}
+
+proc tap_trunk3 {net y} {
     global column span
-    via2 $column($net) $y
-    lappend span($net) $y
+    via3 $column($net) $y
+    lappend span($column($net)) $y
 }
 
 # Horizontal m2 bus from the net's trunk to x_end
@@ -110,6 +130,101 @@ proc bus {net y x_end} {
     global column
     rect metal2 [expr {$column($net) - 0.3}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
     tap_trunk $net $y
+}
+
+# Kit logic cell at x on the bottom row, with its own tap cell. Each pin is
+# {way offset net}: left and right pins leave on m1 to a column beside the
+# cell, an up pin climbs on m2 to a column above it. A net met again gets a
+# second column, joined to its first by an m4 jumper.
+proc logic_cell {name x pins} {
+    global column jumpers
+    box $x 0 $x 0
+    getcell sky130_fd_sc_hd__$name child 0 0 parent $x 0
+    set x_tap [expr {$x + 1.38}]
+    box $x_tap 0 $x_tap 0
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x_tap 0
+    foreach pin $pins {
+        lassign $pin way offset net
+        set x_pin [expr {$x + $offset}]
+        mcon $x_pin 1.19
+        switch $way {
+            left {
+                set x_column [expr {$x - 0.6}]
+                rect metal1 [expr {$x_column - 0.15}] 1.04 [expr {$x_pin + 0.145}] 1.34
+                via1 $x_column 1.19
+                tap_column $x_column 1.19
+            }
+            right {
+                set x_column [expr {$x + 1.98}]
+                rect metal1 [expr {$x_pin - 0.145}] 1.04 [expr {$x_column + 0.15}] 1.34
+                via1 $x_column 1.19
+                tap_column $x_column 1.19
+            }
+            up {
+                set x_column $x_pin
+                via1 $x_pin 1.19
+                rect metal2 [expr {$x_pin - 0.13}] 1.19 [expr {$x_pin + 0.13}] 3.5
+                tap_column $x_column 3.5
+            }
+        }
+        if {[info exists column($net)]} {
+            lappend jumpers [list $net $x_column]
+        } else {
+            set column($net) $x_column
+        }
+    }
+}
+
+# Rails and well of the logic row from x1 to the supply trunks, and the jumpers
+proc logic_rails {x1 x2} {
+    global column jumpers
+    set x_rails [expr {max($column(VDD), $column(VSS)) + 0.3}]
+    rect metal1 $x1 -0.24 $x_rails 0.24
+    rect metal1 $x1 2.48 $x_rails 2.96
+    rect nwell [expr {$x1 - 0.19}] 1.305 $x2 2.91
+    via1 $column(VSS) 0
+    tap_trunk VSS 0
+    via1 $column(VDD) 2.72
+    tap_trunk VDD 2.72
+    set y 3.9
+    foreach jumper $jumpers {
+        lassign $jumper net x
+        tap_trunk3 $net $y
+        via3 $x $y
+        lappend ::span($x) $y
+        rect metal4 [expr {min($x, $column($net)) - 0.25}] [expr {$y - 0.25}] \
+            [expr {max($x, $column($net)) + 0.25}] [expr {$y + 0.25}]
+        set y [expr {$y + 0.9}]
+    }
+}
+
+# MIM capacitor turned so its bottom-plate strip faces the channel; the bottom
+# net arrives on m4 at mid height. The top plate is reached from above by
+# mim_top.
+proc mim {x y w l bottom} {
+    global column
+    device sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l wmax $w lmax $l orient 180
+    tap_trunk3 $bottom $y
+    rect metal4 [expr {$column($bottom) - 0.25}] [expr {$y - 1.0}] [expr {$x - $w / 2.0 - 0.5}] [expr {$y + 1.0}]
+}
+
+proc mim_top {x y l x_from y_from} {
+    rect metal4 $x_from [expr {$y_from - 0.5}] [expr {$x + 1.0}] [expr {$y_from + 0.5}]
+    rect metal4 [expr {$x - 1.0}] [expr {$y + $l / 2.0 - 4.0}] [expr {$x + 1.0}] [expr {$y_from + 0.5}]
+}
+
+# Straight resistor standing at x from y, its lower end to net_low and its
+# upper end to net_high through m2 jogs to their trunks
+proc resistor {kind x y l net_low net_high} {
+    global column
+    set y_mid [expr {$y + $l / 2.0 + 1.0}]
+    device sky130_fd_pr__$kind $x $y_mid l $l
+    foreach net [list $net_low $net_high] y_end [list $y [expr {$y + $l + 2.0}]] {
+        via1 $x $y_end
+        rect metal2 [expr {min($x, $column($net)) - 0.3}] [expr {$y_end - 0.25}] \
+            [expr {max($x, $column($net)) + 0.3}] [expr {$y_end + 0.25}]
+        tap_trunk $net $y_end
+    }
 }
 
 # ============================================================================
@@ -163,7 +278,7 @@ proc row {type x0 y0 units} {
     # devices and their stubs
     foreach unit $units x $xs {
         lassign $unit w l gate drain source far
-        set y_dev [expr {$base + $w / 2.0 + 0.2}]
+        set y_dev [expr {$base + $w_max - $w / 2.0 + 0.2}]
         device sky130_fd_pr__${type}fet_01v8 $x $y_dev w $w l $l
         set x_s [expr {$x - $l / 2.0 - 0.145}]
         set x_d [expr {$x + $l / 2.0 + 0.145}]
@@ -229,52 +344,35 @@ proc guard_ring {x1 y1 x2 y2} {
 }
 
 # ============================================================================
-#  Floor plan
+#  Logic row and floor plan
 # ============================================================================
+# Kit cells along the bottom: the boost gate and the two inverters. The delay
+# resistor stands left of them.
 
-set column(en) 1.6
-set column(en_b) [expr {$column(en) + 2.58}]
+set x_cells 5.0
+logic_cell nor2_1 $x_cells {{left 0.23 dly} {up 0.69 boost} {right 1.15 en_b}}
+logic_cell inv_1 [expr {$x_cells + 4.0}] {{left 0.445 en} {right 0.935 en_b}}
+logic_cell inv_1 [expr {$x_cells + 8.0}] {{left 0.445 boost} {right 0.935 boost_b}}
 set index 0
-foreach net $trunks { set column($net) [expr {7.0 + 1.2 * $index}]; incr index }
+foreach net $trunks { set column($net) [expr {$x_cells + 12.0 + 1.2 * $index}]; incr index }
+logic_rails $x_cells [expr {$x_cells + 10.03}]
 set x_rows [expr {$column(VSS) + 10.0}]
 
-# ============================================================================
-#  Enable inverter
-# ============================================================================
-
-set x [expr {$column(en) + 0.6}]
-box $x 0 $x 0
-getcell sky130_fd_sc_hd__inv_1 child 0 0 parent $x 0
-set x_tap [expr {$x + 1.38}]
-box $x_tap 0 $x_tap 0
-getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x_tap 0
-mcon [expr {$x + 0.445}] 1.19
-rect metal1 [expr {$column(en) - 0.15}] 1.04 [expr {$x + 0.59}] 1.34
-via1 $column(en) 1.19
-tap_trunk en 1.19
-mcon [expr {$x + 0.935}] 1.19
-rect metal1 [expr {$x + 0.79}] 1.04 [expr {$column(en_b) + 0.15}] 1.34
-via1 $column(en_b) 1.19
-tap_trunk en_b 1.19
-set x_rails [expr {$column(VSS) + 0.3}]
-rect metal1 $x -0.24 $x_rails 0.24
-rect metal1 $x 2.48 $x_rails 2.96
-rect nwell [expr {$x - 0.19}] 1.305 [expr {$x_tap + 0.65}] 2.91
-via1 $column(VSS) 0
-tap_trunk VSS 0
-via1 $column(VDD) 2.72
-tap_trunk VDD 2.72
+resistor res_high_po_0p35 2.0 4.4 $delay_l en dly
 
 # ============================================================================
 #  Switches, clamp, M1 and cancel sink
 # ============================================================================
 
-lassign $size(switch) w l
+lassign $size(off) w l
 lassign $size(clamp) w_clamp l_clamp
 lassign $size(m1) w_m1 l_m1 fingers
+lassign $size(boost) w_boost l_boost
 set units [list \
     [list $w $l en_b ib VSS ""] \
     [list $w $l en_b g2 VSS ""] \
+    [list $w $l en_b dly VSS ""] \
+    [list $w_boost $l_boost boost vbp VSS ""] \
     [list $w_clamp $l_clamp ib VDD anode ""]]
 for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
 set y [row n $x_rows 6.0 $units]
@@ -300,8 +398,8 @@ foreach line $sinks {
         }
     }
     set y [row n $x_rows $y $units]
-    set x_ring_high [expr {$row_end + 1.5}]
 }
+set x_ring_high [expr {$row_end + 1.5}]
 lassign $size(m2) w l fingers
 set units {}
 for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w $l g2m x anode ""] }
@@ -327,17 +425,19 @@ foreach line $sources {
     set y [row p $x_rows $y $units]
 }
 
-lassign $size(switch) w l
+lassign $size(off) w l
 lassign $size(msrc) w_src l_src fingers
-set units [list [list $w $l en VDD vbp ""]]
-for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_src $l_src vbp VDD g2 ""] }
+set units [list [list $w $l en vbp VDD ""] [list $w_boost $l_boost boost_b ib VDD ""]]
+for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_src $l_src vbp g2 VDD ""] }
 set y [row p $x_rows $y $units]
 set y_top $y
 
 # ============================================================================
-#  Loop link, Rc and its capacitor
+#  Loop link and Rc
 # ============================================================================
 # The metal link from g2 to g2m is the loop break of the return-ratio bench.
+# Rc stands right of it; its lower end climbs to m4 and runs to the top plate
+# of its capacitor.
 
 set y_link [expr {$y + 1.5}]
 set x_link [expr {$column(VSS) + 2.0}]
@@ -349,43 +449,53 @@ bus g2 [expr {$y_link + 0.95}] [expr {$x_link + 0.2}]
 via1 $x_link [expr {$y_link - 0.95}]
 bus g2m [expr {$y_link - 0.95}] [expr {$x_link + 0.2}]
 
-# Rc stands upright right of the link; its lower end climbs to m4 and runs to
-# the capacitor's top plate.
 set x_rc [expr {$x_link + 4.0}]
 set y_rc [expr {$y_link + $rc_l / 2.0 + 2.5}]
 device sky130_fd_pr__res_high_po_1p41 $x_rc $y_rc l $rc_l
 set head [expr {$rc_l / 2.0 + 1.0}]
 via1 $x_rc [expr {$y_rc + $head}]
 bus g2 [expr {$y_rc + $head}] [expr {$x_rc + 0.2}]
-via1 $x_rc [expr {$y_rc - $head}]
-via2 $x_rc [expr {$y_rc - $head}]
-via3 $x_rc [expr {$y_rc - $head}]
+set y_rc_low [expr {$y_rc - $head}]
+via1 $x_rc $y_rc_low
+via2 $x_rc $y_rc_low
+via3 $x_rc $y_rc_low
 set y_top [expr {$y_rc + $head + 2.0}]
 
+# ============================================================================
+#  Delay and Rc capacitors
+# ============================================================================
+
+set x_right [expr {max($x_ring_high, $row_right)}]
+lassign $delay_size w l
+set x_cap [expr {$x_right + [lindex $crc_size 0] / 2.0 + 6.0}]
+set y_cap [expr {7.0 + $l / 2.0}]
+mim $x_cap $y_cap $w $l VSS
+set y_from [expr {$y_cap + $l / 2.0 + 2.0}]
+tap_trunk3 dly $y_from
+mim_top $x_cap $y_cap $l [expr {$column(dly) - 0.25}] $y_from
+
 lassign $crc_size w l
-set x_crc [expr {max($x_ring_high, $row_right) + $w / 2.0 + 6.0}]
-set y_crc [expr {6.0 + $l / 2.0}]
-device sky130_fd_pr__cap_mim_m3_1 $x_crc $y_crc w $w l $l wmax $w lmax $l
-set x_plate [expr {$x_crc - $w / 2.0}]
-rect metal3 [expr {$column(VSS) - 0.25}] [expr {$y_crc - 5.0}] [expr {$x_plate - 0.5}] [expr {$y_crc - 3.0}]
-lappend span(VSS) [expr {$y_crc - 4.0}]
-set y_m4 [expr {$y_rc - $head}]
-rect metal4 [expr {$x_rc - 0.25}] [expr {$y_m4 - 1.0}] [expr {$x_plate + 5.0}] [expr {$y_m4 + 1.0}]
-rect metal4 [expr {$x_plate + 3.0}] [expr {$y_m4 + 1.0}] [expr {$x_plate + 5.0}] [expr {$y_crc + 20.0}]
+set y_cap [expr {$y_from + 8.0 + $l / 2.0}]
+mim $x_cap $y_cap $w $l VSS
+mim_top $x_cap $y_cap $l [expr {$x_rc - 0.25}] $y_rc_low
+set y_top [expr {max($y_top, $y_cap + $l / 2.0 + 2.0)}]
 
 # ============================================================================
 #  Trunks and ports
 # ============================================================================
 
-foreach net [array names span] {
-    set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
-    if {$net in {VDD VSS anode x cancel en ib}} { set high [expr {$y_top + 2.0}] }
-    rect metal3 [expr {$column($net) - 0.25}] $low [expr {$column($net) + 0.25}] $high
+set ports {VDD VSS anode x cancel en ib}
+foreach x [array names span] {
+    set low [expr {[tcl::mathfunc::min {*}$span($x)] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$span($x)] + 0.25}]
+    foreach net $ports {
+        if {$column($net) == $x} { set high [expr {$y_top + 2.0}] }
+    }
+    rect metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
 }
 
 set order 1
-foreach net {VDD VSS anode x cancel en ib} {
+foreach net $ports {
     set x $column($net)
     box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
     label $net c metal3
