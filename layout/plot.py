@@ -21,10 +21,11 @@ def main(gds, png):
     view.load_layout(gds)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(200, round(WIDTH * box.height() / box.width()))
+    view.resize(WIDTH, height)
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     view.save_image(png, WIDTH, height)
 
 
