@@ -83,7 +83,7 @@ proc mcon {x y} {
     pad metal1 $x $y 0.115 0.145
 }
 
-# Kit device with its origin at x y, turned by orient; each size is generated once.
+# Kit device at its origin, one generated cell a size
 proc device {kind x y args} {
     global made
     set orient 0
@@ -107,7 +107,7 @@ proc device {kind x y args} {
     getcell $made($key) $orient child 0 0 parent $x $y
 }
 
-# Trunk contacts: a column at height y, through via2 or via3
+# Trunk contacts
 proc tap_column {x y} {
     global span
     via2 $x $y
@@ -125,17 +125,17 @@ proc tap_trunk3 {net y} {
     lappend span($column($net)) $y
 }
 
-# Horizontal m2 bus from the net's trunk to x_end
+# Bus from a trunk
 proc bus {net y x_end} {
     global column
     rect metal2 [expr {$column($net) - 0.3}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
     tap_trunk $net $y
 }
 
-# Kit logic cell at x on the bottom row, with its own tap cell. Each pin is
-# {way offset net}: left and right pins leave on m1 to a column beside the
-# cell, an up pin climbs on m2 to a column above it. A net met again gets a
-# second column, joined to its first by an m4 jumper.
+# Kit logic cell with its own tap cell. Left and right pins leave on m1 to a
+# column beside the cell, a middle pin climbs on m2 to a column above it, since
+# the rails block m1 both ways. A net met again gets a second column, joined
+# to its first by an m4 jumper.
 proc logic_cell {name x pins} {
     global column jumpers
     box $x 0 $x 0
@@ -175,7 +175,7 @@ proc logic_cell {name x pins} {
     }
 }
 
-# Rails and well of the logic row from x1 to the supply trunks, and the jumpers
+# Logic rails, well and jumpers
 proc logic_rails {x1 x2} {
     global column jumpers
     set x_rails [expr {max($column(VDD), $column(VSS)) + 0.3}]
@@ -198,9 +198,8 @@ proc logic_rails {x1 x2} {
     }
 }
 
-# MIM capacitor turned so its bottom-plate strip faces the channel; the bottom
-# net arrives on m4 at mid height. The top plate is reached from above by
-# mim_top.
+# MIM capacitor turned so its bottom-plate strip faces the channel, where the
+# bottom net arrives on m4. The top plate is reached from above (mim_top).
 proc mim {x y w l bottom} {
     global column
     device sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l wmax $w lmax $l orient 180
@@ -213,8 +212,7 @@ proc mim_top {x y l x_from y_from} {
     rect metal4 [expr {$x - 1.0}] [expr {$y + $l / 2.0 - 4.0}] [expr {$x + 1.0}] [expr {$y_from + 0.5}]
 }
 
-# Straight resistor standing at x from y, its lower end to net_low and its
-# upper end to net_high through m2 jogs to their trunks
+# Upright resistor between two trunks
 proc resistor {kind x y l net_low net_high} {
     global column
     set y_mid [expr {$y + $l / 2.0 + 1.0}]
@@ -233,8 +231,8 @@ proc resistor {kind x y l net_low net_high} {
 # Each unit is {w l gate drain source resistor_end}; with a resistor end the
 # source reaches that net through a res_high_po of length res_l.
 # Gates leave upward to m2 buses above the row, drains and sources downward
-# to buses below it; a tap strip in li runs between the devices and the gate
-# buses, so gate stubs cross it on metal1.
+# to buses below it. Devices are top-aligned under a tap strip in li, which
+# the gate stubs cross on metal1.
 
 proc row {type x0 y0 units} {
     global res_l
@@ -298,6 +296,7 @@ proc row {type x0 y0 units} {
             rect metal1 [expr {$x_s - 0.115}] $y_bot [expr {$x_s + 0.115}] [expr {$res_y + $head}]
             rect metal1 [expr {$x_s - 0.115}] [expr {$res_y - $head}] [expr {$x_s + 0.115}] $bus_y($far)
             via1 $x_s $bus_y($far)
+            # a dummy's source joins its drain, so LVS drops it and its resistor
             if {$source eq $drain} {
                 rect metal1 $x_s [expr {$y_bot - 0.5}] $x_d [expr {$y_bot - 0.27}]
             }
@@ -321,7 +320,7 @@ proc row {type x0 y0 units} {
     return [expr {$y + 1.0}]
 }
 
-# Guard ring of p tap with a metal1 ring over it, tied to VSS at its left corners
+# Guard ring to VSS
 proc guard_ring {x1 y1 x2 y2} {
     set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
     foreach {a b c d} $sides {
