@@ -42,7 +42,7 @@ build/netlist $(HOME)/.xschem:
 
 DRAWN   := pips_conveyor pips_gain_mirror
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
 
