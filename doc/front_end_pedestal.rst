@@ -20,20 +20,24 @@ on the schematic, 30 fixed-seed mismatch samples at tt.
 2. Result
 =========
 
-The figures of the 30 samples are given below.
+The figures of the 30 samples of the front end with 12/0.75 mirror units, the
+600 um level-shift diode and the wake boosts are given below, beside those of
+the first cut.
 
-=================  ========  =====
-Figure             Value     Unit
-=================  ========  =====
-idle current mean  145       nA
-pedestal mean      26.9      LSB
-pedestal sigma     3.43      LSB
-pedestal range     19.2-34.3 LSB
-=================  ========  =====
+=================  =========  =========  =====
+Figure             This cut   First cut  Unit
+=================  =========  =========  =====
+idle current mean  130.5      145        nA
+idle current sigma 18.6       --         nA
+pedestal mean      24.2       26.9       LSB
+pedestal sigma     3.44       3.43       LSB
+pedestal range     17.6-30.4  19.2-34.3  LSB
+=================  =========  =========  =====
 
-The plan's budget for the front end's share of the pedestal spread is 2.0 LSB
-(I_B - I_P) plus 0.5 LSB (mirror ratio), so this first cut is over it, while
-the whole channel's spread (``pedestal``, 30 samples) is 4.05 LSB against the
-specification's 5 LSB. The mean sits above the plan's code 16 because I_P
-leaves saturation at idle with x near 1.54 V, which raises the idle current
-from the intended 86 nA to 145 nA.
+The spread did not move: it is set by I_B against I_P and by the cancel sink,
+not by the mirror units, whose shorter length would show here first. The plan's
+budget for the front end's share is 2.0 LSB (I_B - I_P) plus 0.5 LSB (mirror
+ratio), so the front end is still over it, while the specification's limit of
+5 LSB applies to the whole channel (``pedestal``, 30 samples, not rerun with
+this cut). The mean sits above the plan's code 16 because x idles at 1.35 to
+1.5 V, where I_P is close to the edge of saturation.

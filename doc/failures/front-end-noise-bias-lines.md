@@ -1,0 +1,25 @@
+# Front-end noise from the bias lines
+
+The noise row (.noise at tt, 30 pF) read 8.59 fC after the front-end changes of this
+step, of which the front end gave 6.09 fC. The largest shares come from the bias lines
+of I_B and I_P: the reference's devices (xm4 3.1, xm1 2.2, xm3 2.0, xr1 1.8 fC) and the
+conveyor's own bias mirror (xmnp 2.1, xmpd 1.4, xmn0 1.1 fC). The split of xmnp shows
+why: I_P is 31 units driven from a 5-unit diode, so MNP's and MPD's noise reaches x
+multiplied by 6.2, while the same reference noise reaches I_B through one mirror and
+I_P through two, with different bandwidths, and does not cancel within the window.
+
+One attempt was simulated on a netlist copy: res_high_po filters of 300 kohm into
+10 pF MIM (about 40 kHz) between the ib diode and the gates of MIB, MNP and MCN,
+between the vbp diode and the gates of MIP, and between the mirror's ib diode and MS,
+each bypassed by an NMOS switch while powered down and for two RC delays (about
+0.6 us) after enable. At tt the front end fell from 6.09 to 3.85 fC and the row from
+8.59 to 7.20 fC; the filter resistors themselves gave 1.4 and 0.8 fC, which only a
+larger capacitor lowers (their in-band noise goes as kT/C). fe_gain did not move
+(+0.70 % against +0.67 %). The wake did: the 10 pF on each line made ib and vbp slew
+too slowly for the boost, vbp sat 0.23 V high when the bypass opened, the anode was
+charged only after 1.2 us, and fe_wake read +424 LSB. The filters were not kept.
+
+Left for the next step: a boost sized for the filter capacitance (or filter capacitors
+that are disconnected, not discharged, while powered down), equal bandwidths for
+I_B and I_P by driving MIB and MIP from filtered lines of equal time constant, and a
+lower I_P ratio so that MNP and MPD are not multiplied by 6.2.
