@@ -141,7 +141,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=re
 C {lab_pin.sym} 100 370 2 0 {name=l1021 sig_type=std_logic lab=en}
 C {lab_pin.sym} 80 400 0 0 {name=l1022 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 430 2 0 {name=l1023 sig_type=std_logic lab=dly}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 370 2 0 {name=l1024 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 250 430 2 0 {name=l1025 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDLYRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -168,5 +168,5 @@ C {lab_pin.sym} 1220 400 2 0 {name=l1041 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 430 2 0 {name=l1042 sig_type=std_logic lab=ib}
 T {Wake boost. The bias lines slew at their own 10 uA from the rails powered down} 40 520 0 0 0.3 0.3 {}
 T {(vbp carries about 10 pF of gate), which alone takes about 1 us. For one RC delay} 40 550 0 0 0.3 0.3 {}
-T {after en rises (about 0.2 us), MBVP pulls vbp low and MBIB pulls ib high, and} 40 580 0 0 0.3 0.3 {}
+T {after en rises (about 0.15 us), MBVP pulls vbp low and MBIB pulls ib high, and} 40 580 0 0 0.3 0.3 {}
 T {each diode then settles its line in tens of ns.} 40 610 0 0 0.3 0.3 {}

@@ -190,7 +190,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=re
 C {lab_pin.sym} 100 370 2 0 {name=l1005 sig_type=std_logic lab=en}
 C {lab_pin.sym} 80 400 0 0 {name=l1006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 430 2 0 {name=l1007 sig_type=std_logic lab=dly}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CDLY W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 370 2 0 {name=l1008 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 250 430 2 0 {name=l1009 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDLYRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l1018 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 820 400 2 0 {name=l1019 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 430 2 0 {name=l1020 sig_type=std_logic lab=VSS}
 T {Wake boost. CC loses its level shift powered down, and MS alone (2 uA) takes} 40 620 0 0 0.3 0.3 {}
-T {about 3 us to recharge it. For one RC delay after en rises (about 0.2 us), MBST} 40 650 0 0 0.3 0.3 {}
+T {about 3 us to recharge it. For one RC delay after en rises (about 0.15 us), MBST} 40 650 0 0 0.3 0.3 {}
 T {pulls gd low and overcharges CC, and MD then returns the shift within 0.5 us.} 40 680 0 0 0.3 0.3 {}
 T {MDLYRST empties the delay at once when en falls, so a short power-down} 40 710 0 0 0.3 0.3 {}
 T {still gets a full boost.} 40 740 0 0 0.3 0.3 {}
