@@ -2,8 +2,9 @@
 
 The first landing read conveyor_pm 37.1 deg at ss_hot "with 50 pF", but conv_loop and
 conv_zin defined cdet=30p in their own .param line after the row's value, so every
-cdet of the rows ran at 30 pF (conv_zin printed the same 214.06 ohm at 10 and 50 pF).
-The decks now leave cdet to the row. With the anode really at 50 pF, the first
+cdet of the rows ran at 30 pF (a netlist copy of conv_loop printed 54.98 deg at both
+10 and 50 pF). The decks now leave cdet to the row. conv_zin measures the conveyor's
+own impedance, which does not depend on cdet, so its two values stay equal. With the anode really at 50 pF, the first
 conveyor read -14 deg at ss_hot, idle.
 
 The margin is set by x, not by the conveyor alone. With x held by an ideal source the
