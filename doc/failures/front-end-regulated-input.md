@@ -30,6 +30,8 @@ in about 1 ns, while the unit gates need 1 to 6 pC that only the signal can deli
 that fast. A regulator sees x only after it has fallen and then needs milliamperes of
 output current. The level shift was therefore kept, and the gate charge was cut
 instead: units of 12/0.75 hold half the gate charge of 12/1.5. x is not held at vsum.
-It idles 0.35 to 0.55 V above it and falls to about 0.9 V at the 16 pC peak, which
-leaves M2 0.16 V at ss_cold and 0.19 to 0.30 V elsewhere (26 to 52 mV before), and
-the charge gain at 16 pC within 1.2 % at every corner.
+It idles 0.35 to 0.55 V above it and falls to 0.81 to 0.93 V at the 16 pC peak. In
+the signoff run of fe_full_scale (16 pC in 5 ns, 10 and 50 pF) M2 keeps 0.17 V at
+ss_cold, 0.21 V at ss_hot, 0.23 V at tt and 0.25 to 0.36 V at the fast corners
+(26 to 52 mV before), against the plan's 0.25 V at ss_cold, and the charge gain is
+within -1.35 to +0.19 %.
