@@ -25,3 +25,8 @@ plain diode mirror. x is then 1.54 V at idle and about 0.95 V at 1.6 mA
 - vsum is not used, since x follows the unit gate.
 
 fe_gain at tt meets the gain row (-0.14 % at 5 ns, +0.22 % at 10 ns).
+
+The level shift stays in the second cut, with three changes: units of 12/0.75 (half the
+gate charge), MD widened to 600 um so that x idles lower and I_P stays saturated, and
+a wake boost with x pulled to VDD while powered down. The attempts at a regulated
+input are recorded in front-end-regulated-input.md.
