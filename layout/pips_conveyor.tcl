@@ -19,7 +19,7 @@ set res_l        12
 set rc_l         10
 set delay_l      131.25
 set crc_size     {100    100}
-set delay_size   {32     32}
+set delay_size   {24     24}
 
 # Sink units under ib: N its diode, B the I_B array, P the I_P reference, D dummy.
 set sinks {

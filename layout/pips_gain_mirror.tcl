@@ -20,7 +20,7 @@ set finger_w     8
 set res_l        12
 set delay_l      131.25
 set cc_size      {70     71}
-set delay_size   {32     32}
+set delay_size   {24     24}
 
 # Unit array: I input (x), O fixed output, 0 to 3 switched outputs (sum), D dummy.
 # The pattern is point-symmetric about the centre unit, so every group's
