@@ -24,8 +24,10 @@ MBIB pull vbp and ib towards their levels for the same delay. Both delays are re
 at once when en falls, so a short power-down gets a full boost.
 
 fe_wake compares a front end enabled at 0.1 us (and again after a 1 us power-down)
-with one enabled from the start, for an 8 pC pulse 1.0 us after each enable. In the
-signoff run of this change the first pulse differed by -0.85, -0.09, -2.20, +0.22 and
--0.86 LSB (tt, ss_cold, ss_hot, ff_cold, ff_hot), with x within 7 mV. ss_hot misses
-1 LSB at 1.0 us; the residue is an idle-current difference of 37 nA that is still
-settling.
+with one enabled from the start, for an 8 pC pulse 1.0 us after each enable. With a
+boost of about 0.2 us (2 pF delay capacitors) the first pulse differed by -0.85,
+-0.09, -2.20, +0.22 and -0.86 LSB (tt, ss_cold, ss_hot, ff_cold, ff_hot): at ss_hot
+MBVP held vbp 0.23 V low and the level shift 50 mV high when the boost ended, and
+both were still settling at 1 us. With 1.2 pF delay capacitors (about 0.15 us) the
+signoff run reads -0.03, +0.02, -0.04, +0.05 and -0.06 LSB, with x within 1.1 mV and
+the idle current within 2.7 nA of the settled front end.
