@@ -150,3 +150,71 @@ the bench or run that covers it. Bench names are those of
      - A return-ratio bench at 4 uA, 0.3 mA and 3 mA chooses the input
        structure; the conveyor's margin is also taken at those currents.
      - ``mirror_loop``, ``conv_loop``
+
+2. Review of the first circuit
+==============================
+
+The first whole-channel circuit was read as netlists and as waveforms of the
+conv6 deck at tt, with the sign-off run of its landing. The table below gives
+each case found there, in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - M2 had 26 to 52 mV of drain voltage at the 16 pC, 5 ns peak at every
+       corner, because x followed the unit gates through a floating level
+       shift and fell onto the anode while the signal charged the gates.
+     - Serious
+     - Not held at vsum: three regulated inputs let x fall onto the anode
+       within 1 to 2 ns, latched or overdrove. The level shift was kept and
+       the units were shortened to 12/0.75, which halves their gate charge.
+       M2 keeps 0.17 V at ss_cold (0.25 V planned) and 0.21 to 0.36 V at the
+       other corners, and the 16 pC gain is within 1.4 % of nominal.
+     - ``fe_gain_full_scale`` (``fe_full_scale``, 16 pC in 5 ns, 10 and
+       50 pF, every corner, m2_vds_min_v printed)
+   * - C2
+     - x idled at 0.90 V 1.9 us after enable and was still rising 4 us later,
+       so wake, the first conversion and convert_corners at ss_cold read an
+       unsettled front end.
+     - Serious
+     - x is pulled to VDD powered down, so no drain junction conducts, and
+       for about 0.15 us after en rises a boost pulls the unit gates and the
+       conveyor's bias lines towards their levels. Its delay empties at once
+       when en falls.
+     - ``fe_wake`` (front end alone), ``wake``, ``wake_gain``, ``conv8``
+   * - C3
+     - The wake bench took its third conversion, 3.3 us after enable, as the
+       settled code, so wake_us could not exceed 3.32 us and first_err_lsb
+       compared two unsettled codes.
+     - Serious
+     - The settled code is taken from two conversions more than 20 us after
+       en returns, with the clock paused in between. wake_us is the end of
+       the first conversion from which every later one is within 1 LSB of
+       it, and no figure is printed when the two settled conversions differ
+       by more than 1 LSB or when no woken conversion qualifies.
+     - ``wake``, ``wake_gain``
+   * - C4
+     - Noise was 8.45 fC against 4 fC: the front end gave 5.6 fC, led by bias
+       lines whose noise does not cancel between I_B and I_P, and the
+       integrator's sampled OTA noise 6.1 fC.
+     - Serious
+     - The reference's front-end gate line is filtered (pole near 200 kHz)
+       and bypassed for 0.55 us after en. The sampled noise is now taken on
+       the DAC top plates with the integrator's own start sample, and the
+       OTA's input pair is balanced by a sampled source beside the sink
+       booster. The row is still open.
+     - ``noise`` (per-device lists for the front end and the integrator)
+   * - C5
+     - The gain codes were checked at DC only.
+     - Minor
+     - A front-end bench prints every code's charge gain at the charge that
+       gives the integrated current of 8 pC at unity, against 1 + code/6,
+       at every corner.
+     - ``gain_pulsed`` (a figure, not a row, until it meets 3 %)

@@ -1,6 +1,7 @@
 # Mirror level shift recharges slowly after enable
 
-With the front end into an ideal virtual ground at gain code 15 (`wk2`, tt), the
+With the front end into an ideal virtual ground at gain code 15 (tt, in a deck that
+was not committed; fe_wake covers the case now), the
 summing-node idle current was 781 nA 1.5 us after en rose and reached its final
 981.5 nA only after about 5 us. x sat at 0.94 V just after enable and climbed to
 1.55 V over 4 us: the 10 pF level-shift capacitor CC between x and the unit gates
