@@ -8,8 +8,9 @@ near 200 kHz). A transmission gate bypasses the resistors while powered down
 and for about 0.55 us after en, timed by a res_high_po and 4 pF delay and
 a kit inverter, so pgf wakes with pg.
 
-The bypass needed three attempts, each checked by a scratch enable
-transient at tt with ib_fe loaded by its diode.
+The bypass needed three attempts, each checked by an enable transient at
+tt with ib_fe loaded by its diode, in a deck that was not committed
+(ref_start now times the filtered output).
 
 1. W 4 and 8 um (NMOS and PMOS) closing for 0.3 us. The bypass opened while
    pg was still recovering from the start-up kick, and its charge left pgf
@@ -40,5 +41,5 @@ The delay first emptied through RD alone. `wake` at ss_cold drops en for
 too soon after en returned and the conversion after it read code 0
 (first_err_lsb 368). An NMOS driven by enb now empties CD as en falls. `wake` now reads
 first_err_lsb 4 at tt, 27 at ss_cold and 44 at ff_cold, where the circuit
-before these changes read 5, 30 (a scratch copy of the same bench) and 46,
+before these changes read 5, 30 (a copy of the same bench, not committed) and 46,
 so what is left is the front end's own wake error.
