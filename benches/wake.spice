@@ -21,7 +21,7 @@
 .param edge_one  = 51
 .param edge_back = 218
 
-* The settled code comes from two conversions more than 20 us after en
+* The settled codes come from three conversions more than 20 us after en
 * returns. trig falls once the window after the return is open, and the clock
 * stops in between with the channel idle, so the wait costs few time steps.
 * Every switch falls in the clock's low half.
@@ -60,7 +60,7 @@ vg0 g0 0 {level_g0}
 *  A pulse 10 ns into every window
 * ============================================================================
 * The woken conversions, the dropped one, the first after en returns, and the
-* two settled ones
+* three settled ones
 
 .param t_pulse0 = {10n + (edge_one + 0)  * period + 10n}
 .param t_pulse1 = {10n + (edge_one + 19) * period + 10n}
@@ -70,6 +70,7 @@ vg0 g0 0 {level_g0}
 .param t_pulse5 = {10n + edge_back * period + 10n}
 .param t_pulse6 = {10n + edge_settled * period + 10n}
 .param t_pulse7 = {10n + (edge_settled + 19) * period + 10n}
+.param t_pulse8 = {10n + (edge_settled + 38) * period + 10n}
 .param current  = {charge/width}
 ipulse anode 0 pwl(0 0
 + {t_pulse0} 0 {t_pulse0 + 1n} {current} {t_pulse0 + width} {current} {t_pulse0 + width + 1n} 0
@@ -79,11 +80,12 @@ ipulse anode 0 pwl(0 0
 + {t_pulse4} 0 {t_pulse4 + 1n} {current} {t_pulse4 + width} {current} {t_pulse4 + width + 1n} 0
 + {t_pulse5} 0 {t_pulse5 + 1n} {current} {t_pulse5 + width} {current} {t_pulse5 + width + 1n} 0
 + {t_pulse6} 0 {t_pulse6 + 1n} {current} {t_pulse6 + width} {current} {t_pulse6 + width + 1n} 0
-+ {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0)
++ {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0
++ {t_pulse8} 0 {t_pulse8 + 1n} {current} {t_pulse8 + width} {current} {t_pulse8 + width + 1n} 0)
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let t_stop = 10n + (edge_settled + 19 + 18) * period
+let t_stop = 10n + (edge_settled + 38 + 18) * period
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
@@ -95,10 +97,10 @@ let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt ha
 *  Codes
 * ============================================================================
 * Windows open at edge_one + 19 k (k = 0 to 3 before the drop), edge_back,
-* edge_settled and edge_settled + 19; each code is read half a cycle after
+* and edge_settled + 19 k (k = 0 to 2); each code is read half a cycle after
 * its registering edge, 17 cycles on.
 
-let edges = vector(7)
+let edges = vector(8)
 let edges[0] = edge_one
 let edges[1] = edge_one + 19
 let edges[2] = edge_one + 38
@@ -106,10 +108,11 @@ let edges[3] = edge_one + 57
 let edges[4] = edge_back
 let edges[5] = edge_settled
 let edges[6] = edge_settled + 19
-let codes = vector(7)
+let edges[7] = edge_settled + 38
+let codes = vector(8)
 let valid_all = 1
 let index = 0
-while index < 7
+while index < 8
   let t_read = 10n + (edges[index] + 17.5) * period
   meas tran code_read find code at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
@@ -121,17 +124,24 @@ end
 * ============================================================================
 *  Figures
 * ============================================================================
-* No figure is given unless both settled conversions agree within 1 LSB.
+* A conversion that follows idle is compared with the settled one that follows
+* idle, and one that follows another conversion with the last settled one,
+* because the code depends on what came before (memory_lsb). No figure is
+* given unless the last two settled conversions agree within 1 LSB.
 
-let settled = codes[6]
-let settled_spread = abs(codes[6] - codes[5])
+let settled_idle = codes[5]
+let settled = codes[7]
+let settled_spread = abs(codes[7] - codes[6])
+let memory = codes[5] - codes[7]
 if valid_all < 0.5
   echo "wake: a conversion did not raise valid where expected"
 else
   if settled_spread > 1
-    echo "wake: the settled conversions differ by $&settled_spread LSB, so no figure is given"
+    echo "wake: the last two settled conversions differ by $&settled_spread LSB, so no figure is given"
   else
     let error = abs(codes - settled)
+    let error[0] = abs(codes[0] - settled_idle)
+    let error[4] = abs(codes[4] - settled_idle)
     let first_err = max(error[0], error[4])
     let code_first = codes[0]
     let code_fourth = codes[3]
@@ -139,7 +149,9 @@ else
     echo "code_first = $&code_first"
     echo "code_fourth = $&code_fourth"
     echo "code_back = $&code_back"
+    echo "code_settled_after_idle = $&settled_idle"
     echo "code_settled = $&settled"
+    echo "memory_lsb = $&memory"
     echo "settled_spread_lsb = $&settled_spread"
     echo "first_err_lsb = $&first_err"
 

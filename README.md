@@ -73,8 +73,19 @@ Two commands set up and run everything on a machine with the tools below.
 | `make convert` | builds the netlists and the logic, converts one 8 pC pulse at tt, prints `code` |
 | `make check`   | runs the tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
+Further targets build parts or run what CI leaves out. Their results are
+recorded in `doc/out_of_ci.rst`.
+
+| command            | what it does                                                            |
+|--------------------|-------------------------------------------------------------------------|
+| `make layout`      | draws the conveyor and the gain mirror from `layout/*.tcl` into `build/layout/` |
+| `make plots`       | renders the two layouts to `doc/*_layout.png`                          |
+| `make overrange`   | 3 and 10 times full scale, each followed by 8 pC (`CORNER=tt` by default) |
+| `make gain-change` | the first conversion after a gain change, against the next            |
+| `make crossings`   | each block's shortest bench at four crossed corners (`benches/crossings.toml`) |
+
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (its `ivlng`
-libraries), xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+libraries), xschem, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
 pytest and matplotlib (installed by `make setup`), and `signoff`, the sign-off
 tool that judges every figure against the locked limits. Only a verdict of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands
@@ -114,10 +125,10 @@ code must be stable two cycles before `trig`.
 ## 4. Open items
 
 `signoff/pending` lists every row that is not met, with its figure and reason,
-and every part of the specification not built yet: the drawn and extracted
-front end, the Python model of errors and noise, the OpenROAD flow of the
-logic, the synthesized logic in the power and sleep benches, three of the four
-planted faults, and the make targets outside CI. `make check` prints the list.
+and every part of the specification not built yet: the Python model of errors
+and noise, the OpenROAD flow of the logic, the synthesized logic in the power
+and sleep benches, and the planted faults of the model and the logic.
+`make check` prints the list.
 
 ## 5. Layout of the repository
 
@@ -125,7 +136,8 @@ planted faults, and the make targets outside CI. `make check` prints the list.
 |-------------|-----------------------------------------------------------------------|
 | `design/`   | xschem leaf cells (the sources, edited in xschem) and the SPICE levels above them |
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
-| `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/` |
-| `signoff/`  | `pipscint.toml`, the locked limits, `pending`                         |
-| `doc/`      | `design_review.rst`, `failures/`                                      |
+| `layout/`   | one Magic Tcl script for each drawn cell, and the plot script         |
+| `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/`, `crossings.toml` |
+| `signoff/`  | `pipscint.toml` and `front_end.toml`, the locked limits, `pending`    |
+| `doc/`      | `design_review.rst`, `failures/`, records and the layout plots        |
 | `tests/`    | pytest of the measurement scripts, `faults/` (planted patches)        |
