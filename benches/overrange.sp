@@ -54,7 +54,7 @@ while index < 6
   let t_read = t_first + index * spacing + 17.5 * period
   meas tran code_read find code at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
-  let codes[index] = code_read
+  let codes[index] = floor(code_read + 0.5)
   let valid_all = valid_all * (valid_read gt half)
   let index = index + 1
 end

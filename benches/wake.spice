@@ -116,7 +116,7 @@ while index < 8
   let t_read = 10n + (edges[index] + 17.5) * period
   meas tran code_read find code at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
-  let codes[index] = code_read
+  let codes[index] = floor(code_read + 0.5)
   let valid_all = valid_all * (valid_read gt half)
   let index = index + 1
 end
