@@ -1,0 +1,81 @@
+.. ----------------------------------------------------------------------------
+..  out_of_ci.rst   records of the runs that CI leaves out
+.. ----------------------------------------------------------------------------
+
+===========================
+pipscint runs outside CI
+===========================
+
+1. Over-range pulses
+====================
+
+``make overrange`` converts, at unity gain and 30 pF, a zero charge, 8 pC,
+48 pC (3 times full scale), 8 pC, 160 pC (10 times full scale) and 8 pC, each
+pulse 5 ns long, in windows 20 cycles apart. The table below gives the run at
+tt on commit 809e7fc, with the conveyor and gain mirror extracted from their
+layout and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - zero-charge code
+     - 29
+   * - 8 pC before any over-range pulse
+     - 523
+   * - 48 pC, then 160 pC
+     - 1023, 1023
+   * - 8 pC after 48 pC
+     - 515
+   * - 8 pC after 160 pC
+     - 515
+   * - worst 8 pC code against the one before (recovery_err_lsb)
+     - 8 LSB
+   * - lowest anode voltage from the 48 pC pulse on (anode_min_v)
+     - -0.10 V
+
+Both over-range pulses clip at code 1023 as they should, but the conversion
+that follows reads 8 LSB low, and the anode falls 0.1 V below VSS at 10 times
+full scale, so the clamp does not hold it above 0.2 V. Both are failures of
+the case and are described in ``failures/front-end-overrange.md``. The run was
+not repeated at other corners.
+
+2. Gain change between conversions
+==================================
+
+``make gain-change`` converts 8 pC twice at code 0, then 8/3.5 pC twice at
+code 15 (the same charge at the summing node), then 8 pC at code 0 again. Each
+change is applied 2.5 cycles before the trigger is sampled. The run at tt on
+commit 809e7fc gave the codes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Code
+   * - code 0, second conversion
+     - 521
+   * - code 15, first after the change
+     - 616
+   * - code 15, second
+     - 658
+   * - code 0, first after the change back
+     - 519
+
+The code 15 conversions read higher than the code 0 ones because the mirror's
+idle current scales with the gain (21/6 of its unity value) while the cancel
+sink does not, so the pedestal rises with the code. The first conversion after
+the change to code 15 reads 42 LSB below the next one (change_err_lsb 42).
+The switched units and their gate switches have not settled in the cycles
+left before the window, so a gain change needs more time than the interface
+allows today. This is a failure of the case, described in
+``failures/front-end-gain-change.md``.
+
+3. Crossed corners
+==================
+
+``make crossings`` runs each block's shortest bench at four corners that cross
+what the locked corners keep together (``benches/crossings.toml``): ss at
+1.7 V and -40 C, ff at 1.7 V and 85 C, ff with high resistors and capacitors,
+and ss with low ones. It has not been run on this design yet.
