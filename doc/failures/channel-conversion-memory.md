@@ -1,0 +1,13 @@
+# Code depends on whether a conversion came just before
+
+The wake bench at ss_cold (commit 809e7fc) converts the same 8 pC many times.
+Conversions that follow idle read 451 and 452, while back-to-back conversions,
+two idle cycles after the previous one, read 447 and 448. The channel therefore
+remembers its previous conversion by about 4 LSB at ss_cold. The same bench at
+tt on the first circuit showed no such step between its two settled codes.
+
+The wake bench now compares each woken conversion with a settled one of the
+same history and prints the difference as memory_lsb. The cause is not isolated
+yet. The integrator's start level (vstart and the hold capacitor), which moves
+with the reset kick of the previous conversion, is the first suspect, as in
+integrator-shared-header.md.
