@@ -41,25 +41,26 @@ C {lab_pin.sym} 400 90 2 0 {name=l25 sig_type=std_logic lab=sib[31:0]}
 C {lab_pin.sym} 380 120 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 150 2 0 {name=l27 sig_type=std_logic lab=VSS}
 T {I_B 64 uA: 32 units, matched to ib} 340 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MNP[4:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MNP[14:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 2 0 {name=l28 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 680 0 0 0 {name=l29 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 720 0 2 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 30 2 0 {name=l31 sig_type=std_logic lab=snp[4:0]}
-C {sky130_fd_pr/res_high_po.sym} 700 120 0 0 {name=RNP[4:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 90 2 0 {name=l32 sig_type=std_logic lab=snp[4:0]}
+C {lab_pin.sym} 720 30 2 0 {name=l31 sig_type=std_logic lab=snp[14:0]}
+C {sky130_fd_pr/res_high_po.sym} 700 120 0 0 {name=RNP[14:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 90 2 0 {name=l32 sig_type=std_logic lab=snp[14:0]}
 C {lab_pin.sym} 680 120 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 150 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPD[4:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -330 2 0 {name=l35 sig_type=std_logic lab=spd[4:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPD[14:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 2 0 {name=l35 sig_type=std_logic lab=spd[14:0]}
 C {lab_pin.sym} 880 -300 0 0 {name=l36 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 -300 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -270 2 0 {name=l38 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/res_high_po.sym} 920 -420 0 0 {name=RPD[4:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 -420 0 0 {name=RPD[14:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 920 -450 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -420 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -390 2 0 {name=l41 sig_type=std_logic lab=spd[4:0]}
-T {PMOS diode, 5 units of 2 uA; W/L 8/4 keeps 0.16 V saturation for I_P} 640 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 920 -390 2 0 {name=l41 sig_type=std_logic lab=spd[14:0]}
+T {PMOS diode, 15 units of 2 uA; W/L 8/4 keeps 0.16 V saturation for I_P} 640 -520 0 0 0.3 0.3 {}
+T {15 units, not 5: diode noise reaches I_P times 31/15, not 31/5} 640 -490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 2 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l43 sig_type=std_logic lab=en}

@@ -23,14 +23,14 @@ set delay_size   {24     24}
 
 # Sink units under ib: N its diode, B the I_B array, P the I_P reference, D dummy.
 set sinks {
-    DBBNBBBPBBBNBBBPBBBNBBD
-    DBBPBBBNBBBPBBBNBBBPBBD
+    DBPBBNBPBBPBBNPBBPBBPBBNBPBD
+    DBPBBPBNBPBBPBBPBBPBNBPBBPBD
 }
 
 # Source units under vbp: Q its diode, I the I_P array, D dummy.
 set sources {
-    DIIQIIIIIQIIIIIQIIID
-    DIIIIIQIIIIIIQIIIIID
+    DIQIIQIIIQIIQIIQIIIQIIQID
+    DIQIIQIIQIIQIQIIQIIQIIQID
 }
 
 # Channel of m3 trunks, left to right, after the logic row's own columns
