@@ -23,3 +23,24 @@ Left for the next step: a boost sized for the filter capacitance (or filter capa
 that are disconnected, not discharged, while powered down), equal bandwidths for
 I_B and I_P by driving MIB and MIP from filtered lines of equal time constant, and a
 lower I_P ratio so that MNP and MPD are not multiplied by 6.2.
+
+## Diode ratio, and why the filter was not retried
+
+The noise row (`noise` at tt, extracted) read 4.52 fC, of which the front end gave
+3.81 fC. On the schematic the leaders were still the I_P chain: xmnp 2.0, xmpd 1.3,
+xmn0 1.0 and xrpd 0.8 fC. MNP and MPD now have 15 units each (30 uA) instead of 5,
+so I_P is 31/15 of the diode current and the chain's own noise power falls by 3. The
+larger diode current also moves the vbp pole up, so more of the ib noise reaches
+I_B and I_P alike and cancels. On the schematic xmnp fell to 1.36, xmpd to 0.91,
+xmn0 to 0.80 and the reference's xm4 from 0.8 to 0.66 fC, and the front end read
+3.01 fC. Extracted, the front end reads 2.98 fC and the row 3.85 fC. The cost is
+20 uA of supply current.
+
+A bypassed RC filter on the I_P gates was not tried again, because of an estimate
+that was not simulated. fe_wake integrates the idle current for 188 ns, and one LSB
+at sum allows an idle error of about 5 nA there, or about 80 nA of I_P. The 31
+degenerated MIP units have about 0.4 mS together, so the filtered gate line must be
+within about 0.2 mV of its final level 1 us after enable. Any error that is left
+when the bypass opens decays with the filter's own time constant (several us for a
+pole low enough to help), and the diode alone needs well over 1 us to bring vbp
+within 0.2 mV while it charges the filter capacitor.
