@@ -44,3 +44,8 @@ within about 0.2 mV of its final level 1 us after enable. Any error that is left
 when the bypass opens decays with the filter's own time constant (several us for a
 pole low enough to help), and the diode alone needs well over 1 us to bring vbp
 within 0.2 mV while it charges the filter capacitor.
+
+With the 15-unit diode, fe_wake reads -0.11, +0.24 and +0.65 LSB (tt, ss_cold,
+ss_hot). At ss_hot the idle current 1 us after enable is 13 nA above the settled
+front end, against 2.7 nA with the 5-unit diode, so the wake boost now holds vbp a
+little further from its level there and leaves less margin than before.
