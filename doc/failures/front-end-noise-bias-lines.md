@@ -45,7 +45,7 @@ when the bypass opens decays with the filter's own time constant (several us for
 pole low enough to help), and the diode alone needs well over 1 us to bring vbp
 within 0.2 mV while it charges the filter capacitor.
 
-With the 15-unit diode, fe_wake reads -0.11, +0.24 and +0.65 LSB (tt, ss_cold,
-ss_hot). At ss_hot the idle current 1 us after enable is 13 nA above the settled
+With the 15-unit diode, fe_wake reads -0.11, +0.24, +0.65, +0.20 and -0.06 LSB
+(tt, ss_cold, ss_hot, ff_cold, ff_hot). At ss_hot the idle current 1 us after enable is 13 nA above the settled
 front end, against 2.7 nA with the 5-unit diode, so the wake boost now holds vbp a
 little further from its level there and leaves less margin than before.
