@@ -46,7 +46,7 @@ MAGIC   := PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky1
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout in $@"; exit 1; }
