@@ -136,7 +136,7 @@ and sleep benches, and the planted faults of the model and the logic.
 |-------------|-----------------------------------------------------------------------|
 | `design/`   | xschem leaf cells (the sources, edited in xschem) and the SPICE levels above them |
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
-| `layout/`   | one Magic Tcl script for each drawn cell, and the plot script         |
+| `layout/`   | one Magic Tcl script for each drawn cell, their drawing procedures, the plot script |
 | `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/`, `crossings.toml` |
 | `signoff/`  | `pipscint.toml` and `front_end.toml`, the locked limits, `pending`    |
 | `doc/`      | `design_review.rst`, `failures/`, records and the layout plots        |
