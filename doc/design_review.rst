@@ -209,7 +209,9 @@ each case found there, in the same form as above.
        and bypassed for 0.55 us after en. The sampled noise is now taken on
        the DAC top plates with the integrator's own start sample, and the
        OTA's input pair is balanced by a sampled source beside the sink
-       booster. The row is still open.
+       booster. The conveyor's I_P reference and diode grew from 5 to 15
+       units, so their noise reaches I_P times 31/15. The row reads 3.85 fC
+       at tt (front end 2.98, integrator 2.44 fC, extracted front end).
      - ``noise`` (per-device lists for the front end and the integrator)
    * - C5
      - The gain codes were checked at DC only.
