@@ -35,7 +35,9 @@ the corners of the locked limits. The whole-channel rows run every analog block
 on transistors with the logic in d_cosim. The drawn front end's own
 configuration, `signoff/front_end.toml`, ends SIGNOFF PASS (zero DRC errors,
 LVS match for both cells, front_end_gain within -1.3 to +1.1 % at every
-corner). Rows not yet met are on the pending list (section 4).
+corner). The status column reads "on the schematic" as signoff printed it,
+although the conveyor and the gain mirror in these runs are extracted. Rows not
+yet met are on the pending list (section 4).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
