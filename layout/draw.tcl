@@ -278,3 +278,34 @@ proc row {type x0 y0 units} {
     }
     return [expr {$y + 1.0}]
 }
+
+# ============================================================================
+#  Trunks, ports and output
+# ============================================================================
+# Each metal3 trunk runs over the rows it taps; a port's trunk goes on up to
+# its label above the cell, numbered in the order of the subcircuit's pins.
+
+proc finish {cell ports y_top} {
+    global span column
+    foreach x [array names span] {
+        set low [expr {[tcl::mathfunc::min {*}$span($x)] - 0.25}]
+        set high [expr {[tcl::mathfunc::max {*}$span($x)] + 0.25}]
+        foreach net $ports {
+            if {[info exists column($net)] && $column($net) == $x} { set high [expr {$y_top + 2.0}] }
+        }
+        rect metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+    }
+
+    set order 1
+    foreach net $ports {
+        set x $column($net)
+        box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
+        label $net c metal3
+        port make $order
+        incr order
+    }
+
+    select top cell
+    gds write $cell.gds
+    quit -noprompt
+}

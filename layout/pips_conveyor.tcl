@@ -205,32 +205,7 @@ mim_top $x_cap $y_cap $l [expr {$x_rc - 0.25}] $y_rc_low
 set y_top [expr {max($y_top, $y_cap + $l / 2.0 + 2.0)}]
 
 # ============================================================================
-#  Trunks and ports
+#  Trunks, ports and output
 # ============================================================================
 
-set ports {VDD VSS anode x cancel en ib}
-foreach x [array names span] {
-    set low [expr {[tcl::mathfunc::min {*}$span($x)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$span($x)] + 0.25}]
-    foreach net $ports {
-        if {$column($net) == $x} { set high [expr {$y_top + 2.0}] }
-    }
-    rect metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
-}
-
-set order 1
-foreach net $ports {
-    set x $column($net)
-    box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
-    label $net c metal3
-    port make $order
-    incr order
-}
-
-# ============================================================================
-#  Output
-# ============================================================================
-
-select top cell
-gds write pips_conveyor.gds
-quit -noprompt
+finish pips_conveyor {VDD VSS anode x cancel en ib} $y_top

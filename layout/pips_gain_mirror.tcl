@@ -168,34 +168,10 @@ mim_top $x_cap $y_cap $l [expr {$column(dly) - 0.25}] $y_from
 set y_top [expr {max($y_top, $y_from + 1.0)}]
 
 # ============================================================================
-#  Trunks and ports
+#  Trunks, ports and output
 # ============================================================================
-
-set ports {VDD VSS x sum vsum g3 g2 g1 g0 en ib}
-foreach x [array names span] {
-    set low [expr {[tcl::mathfunc::min {*}$span($x)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$span($x)] + 0.25}]
-    foreach net $ports {
-        if {[info exists column($net)] && $column($net) == $x} { set high [expr {$y_top + 2.0}] }
-    }
-    rect metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
-}
+# vsum has no trunk inside the cell: a stub beside gd carries its port.
 
 set column(vsum) [expr {$column(gd) + 1.2}]
 rect metal3 [expr {$column(vsum) - 0.25}] [expr {$y_top + 0.5}] [expr {$column(vsum) + 0.25}] [expr {$y_top + 2.0}]
-set order 1
-foreach net $ports {
-    set x $column($net)
-    box [expr {$x - 0.25}] [expr {$y_top + 1.5}] [expr {$x + 0.25}] [expr {$y_top + 2.0}]
-    label $net c metal3
-    port make $order
-    incr order
-}
-
-# ============================================================================
-#  Output
-# ============================================================================
-
-select top cell
-gds write pips_gain_mirror.gds
-quit -noprompt
+finish pips_gain_mirror {VDD VSS x sum vsum g3 g2 g1 g0 en ib} $y_top
