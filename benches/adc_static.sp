@@ -9,6 +9,10 @@ pips adc_static: known levels converted through the conversion control
 .param lsb    = 0.675m
 .param vref_v = 0.712
 
+* KLU solves these transient runs about a fifth faster than the default
+* sparse solver, with the same figures at tt. .noise decks keep the default.
+.option klu
+
 * ============================================================================
 *  Supply, clock and reference
 * ============================================================================
@@ -107,7 +111,7 @@ ccmp    cmp 0 5f                 $ flop input of the logic
 
 .control
 save v(vdd) v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-tran 0.1n 5500n
+tran 1n 5500n 0 2n
 let half = v(vdd)[0]/2
 compose levels values 10 100 300 500 700 900 1000
 let count = length(levels)

@@ -7,6 +7,8 @@
 
 .include benches/fixture.spice
 
+* Clock, edges at 10 ns + n x 31.25 ns
+vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
 xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
 
 * Detector capacitance beside the anode

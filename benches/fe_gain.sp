@@ -3,6 +3,10 @@
 
 .param qin=8p qfull=16p vsum_level=1.0
 
+* KLU solves these transient runs about a fifth faster than the default
+* sparse solver, with the same figures at tt. .noise decks keep the default.
+.option klu
+
 * ============================================================================
 *  Supplies and bias
 * ============================================================================

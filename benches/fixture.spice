@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-*  fixture.spice   supplies, clock and reference of the channel benches
+*  fixture.spice   supplies and reference of the channel benches
 * ----------------------------------------------------------------------------
 
 .include design/pips_integrator.spice
@@ -10,13 +10,16 @@
 
 .param period = 31.25n
 
+* KLU solves these transient runs about a fifth faster than the default
+* sparse solver, with the same figures at tt. .noise decks keep the default.
+.option klu
+
 * Supply
 vdd VDD 0 {vdd}
 
-* Clock source, edges at 10 ns + n x 31.25 ns. Its kit driver sits on the
-* bench's own supply, so its current is not the channel's.
+* The clock's kit driver sits on the bench's own supply, so its current is
+* not the channel's. The deck that includes this file draws the clock source.
 vdd_bench VDD_BENCH 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
 
 * Reference voltage with its board decoupling
 vref vref_source 0 {vref_v}

@@ -28,7 +28,6 @@
 .param edge_pause   = 238
 .param edge_settled = 810
 .param t_trig_low = {10n + (edge_back + 0.75) * period}
-.param t_pause    = {10n + (edge_pause + 0.75) * period}
 .param t_resume   = {10n + (edge_settled - 0.25) * period}
 
 .csparam t_enable     = {t_enable}
@@ -39,8 +38,12 @@
 .csparam edge_back    = {edge_back}
 .csparam edge_settled = {edge_settled}
 
-vclk_run clk_run 0 pwl(0 {vdd} {t_pause} {vdd} {t_pause + 0.5n} 0 {t_resume} 0 {t_resume + 0.5n} {vdd})
-xclk_driver clk_source clk_run 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__and2_4
+* Clock in two bursts, edges at 10 ns + n x 31.25 ns: edges 0 to edge_pause,
+* then edge_settled on. In the pause both sources rest at 0 V, so the pause
+* sets no time steps of its own.
+vclk        clk_source clk_burst pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period} {edge_pause + 1})
+vclk_settle clk_burst  0 pulse(0 {vdd} {10n + edge_settled * period} 0.5n 0.5n {period/2 - 0.5n} {period})
+xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
 
 cdet anode 0 {cdet}
 xdut anode vref clk rst_n en trig g3 g2 g1 g0
