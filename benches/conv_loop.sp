@@ -41,6 +41,8 @@ vcan   cancel sum 0
 vprobe xc.g2 xc.g2m dc 0 ac 0
 iprobe 0 xc.g2m dc 0 ac 0
 
+.csparam cdet_row = {cdet}
+
 .control
 let pm_list = vector(3)
 let index = 0
@@ -86,8 +88,9 @@ echo "pm_deg = $&pm_worst"
 
 * Small-step cross-check at 10 pF: 20 uA more pulled from the anode. The
 * anode dips and returns almost to its old level, so the overshoot is the
-* rebound past the settled level as a share of the dip.
-alterparam cdet = 10p
+* rebound past the settled level as a share of the dip. The row runs this
+* deck once for each anode capacitance; the check runs in the 10 pF one.
+if cdet_row < 11e-12
 alterparam idc = 0
 alterparam istep = 20u
 reset
@@ -100,5 +103,6 @@ meas tran t_back when v(anode)=v_half rise=1 from=200n
 meas tran v_high max v(anode) from=t_back to=400n
 let overshoot = (v_high - v_after)/(v_after - v_low)*100
 echo "overshoot_pct = $&overshoot"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 * fe_gain.sp   charge gain of conveyor and gain mirror at 8 pC, code 0
 * ----------------------------------------------------------------------------
 
-.param qin=8p qfull=16p vsum_level=1.0
+.param qin=8p vsum_level=1.0
 
 * KLU solves these transient runs about a fifth faster than the default
 * sparse solver, with the same figures at tt. .noise decks keep the default.
@@ -29,14 +29,14 @@ xbg0   code_in 0 0 vddl vddl g0 sky130_fd_sc_hd__buf_1
 * ============================================================================
 *  Anode and pulses
 * ============================================================================
-* Trapezoids with 1 ns edges: 8 pC in 5 ns at 1.0 us, 8 pC in 10 ns at 1.5 us,
-* and 16 pC in 5 ns at 2.0 us for the drain margin of M2 at the 3 mA peak.
+* Trapezoids with 1 ns edges: 8 pC in 5 ns at 1.0 us and 8 pC in 10 ns at
+* 1.5 us. The full-scale pulse and M2's drain margin have their own bench,
+* fe_full_scale.
 
 cdet   anode 0 30p
 ipmt   anode 0 pwl(0 0
 + 1u 0 1.001u {qin/5n} 1.005u {qin/5n} 1.006u 0
-+ 1.5u 0 1.501u {qin/10n} 1.510u {qin/10n} 1.511u 0
-+ 2.0u 0 2.001u {qfull/5n} 2.005u {qfull/5n} 2.006u 0)
++ 1.5u 0 1.501u {qin/10n} 1.510u {qin/10n} 1.511u 0)
 
 * ============================================================================
 *  Front end into a virtual ground
@@ -50,8 +50,8 @@ vsm    sum  0 {vsum_level}
 csum   sum  0 1p
 vcan   cancel sum 0
 
-.tran 0.05n 2.2u
-.save v(anode) v(x) i(vsm) i(vddc) i(vddm)
+.tran 0.05n 1.7u
+.save i(vsm) i(vddc) i(vddm)
 
 .control
 run
@@ -75,10 +75,6 @@ echo "gain_err_10ns_pct = $&err10"
 echo "gain_err_pct = $&worst"
 let idle = i_idle*1e9
 echo "idle_na = $&idle"
-
-* drain margin of M2 at the 16 pC peak
-let vds2 = v(x) - v(anode)
-meas tran m2_vds_min_v min vds2 from=2.0u to=2.02u
 
 * supply current of each block, idle
 meas tran i_conv avg i(vddc) from=0.580u to=0.768u

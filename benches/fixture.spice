@@ -10,9 +10,14 @@
 
 .param period = 31.25n
 
-* KLU solves these transient runs about a fifth faster than the default
-* sparse solver, with the same figures at tt. .noise decks keep the default.
-.option klu
+* gmin 100 pS (default 1 pS) across the junctions: powered down at ss_hot the
+* default left the operating point to gmin stepping, and the transient then
+* stopped at 1.4 ns with "timestep too small" (conv8 with the 12/1.5 mirror
+* units). 100 pS is 100 pA at 1 V against the 0.1 uA idle currents and 41 ms
+* on the 4.1 pF hold capacitor; conv8's codes moved by a code at most. Summed
+* over the junctions it adds to the supply current: sleep at ff_hot read
+* 0.12 uA with it and 0.005 uA without, so the powered-down figure is high.
+.option gmin=1e-10
 
 * Supply
 vdd VDD 0 {vdd}

@@ -8,14 +8,18 @@
 .param vref_v = 0.712
 .param cdet   = 30p
 
-* Trigger sampled at edge 60, which opens the window (E0)
-.param t_open = {10n + 60 * period}
+* en is high from the start, so the run begins at the channel's operating
+* point: the pedestal of a settled channel, without a wake transient to
+* simulate. The logic still counts its wake cycles after rst_n rises, and is
+* ready by edge 52. The trigger is sampled at edge 54, which opens the window
+* (E0).
+.param t_open = {10n + 54 * period}
 
 .csparam t_open = {t_open}
 .csparam period = {period}
 .csparam vdd    = {vdd}
 
-ven    en    0 pwl(0 0 5n 0 5.5n {vdd})
+ven    en    0 {vdd}
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  0 pwl(0 0 {t_open - period/2} 0 {t_open - period/2 + 0.5n} {vdd}
 +                  {t_open + period/2} {vdd} {t_open + period/2 + 0.5n} 0)

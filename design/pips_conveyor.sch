@@ -123,11 +123,11 @@ C {lab_pin.sym} 2920 -30 2 0 {name=l80 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 2880 0 0 0 {name=l81 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2920 0 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 30 2 0 {name=l83 sig_type=std_logic lab=scn}
-C {sky130_fd_pr/res_high_po.sym} 2900 120 0 0 {name=RCN W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2900 120 0 0 {name=RCN W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 90 2 0 {name=l84 sig_type=std_logic lab=scn}
 C {lab_pin.sym} 2880 120 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2900 150 2 0 {name=l86 sig_type=std_logic lab=VSS}
-T {cancel about 0.19 uA at tt, ratio of the ib diode} 2860 200 0 0 0.3 0.3 {}
+T {cancel, a ratio of the ib diode; RCN 18 um (12 in the diode) lifts the zero code at ss_cold} 2860 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=RDLY W=0.35 L=131.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 2 0 {name=l1021 sig_type=std_logic lab=en}
 C {lab_pin.sym} 80 400 0 0 {name=l1022 sig_type=std_logic lab=VSS}

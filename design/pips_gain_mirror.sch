@@ -76,22 +76,22 @@ C {sky130_fd_pr/res_generic_m1.sym} 1300 0 0 0 {name=RW W=1 L=1 model=res_generi
 C {lab_pin.sym} 1300 -30 2 0 {name=l50 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1300 30 2 0 {name=l51 sig_type=std_logic lab=g}
 T {metal link: loop break point for the return-ratio bench} 1340 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l53 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1620 0 2 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 2 0 {name=l55 sig_type=std_logic lab=x}
-T {input, 96 units of W/L 12/0.75} 1540 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input, 96 units of W/L 12/1.5} 1540 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l57 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2020 0 2 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 30 2 0 {name=l59 sig_type=std_logic lab=sum}
 T {output, 6 fixed units: 1/16 at code 0} 1940 -80 0 0 0.3 0.3 {}
-T {L 0.75: the signal charges the unit gates through CC, and with L 1.5 that} 1540 -200 0 0 0.3 0.3 {}
-T {charge pulled x onto the anode at 16 pC in 5 ns and left a tail past the} 1540 -170 0 0 0.3 0.3 {}
-T {window at ss_hot. L 0.5 puts 8 pC 3 % high through the output conductance.} 1540 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L 1.5: x swings 0.7 V with the current while the outputs sit at vsum, and} 1540 -200 0 0 0.3 0.3 {}
+T {with L 0.75 that swing put 10 ns pulses 0.8 % above 5 ns ones (conv6 4.3 LSB).} 1540 -170 0 0 0.3 0.3 {}
+T {The cost is twice the gate charge: M2 keeps only 20 to 40 mV at 16 pC.} 1540 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MW0 L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l61 sig_type=std_logic lab=gs0}
 C {lab_pin.sym} 2420 0 2 0 {name=l62 sig_type=std_logic lab=VDD}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 2530 450 0 0 {name=l73 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2570 450 2 0 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2570 480 2 0 {name=l75 sig_type=std_logic lab=gs0}
 T {1 switched unit} 2340 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MW1[1:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l77 sig_type=std_logic lab=gs1}
 C {lab_pin.sym} 2820 0 2 0 {name=l78 sig_type=std_logic lab=VDD}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 2930 450 0 0 {name=l89 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2970 450 2 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2970 480 2 0 {name=l91 sig_type=std_logic lab=gs1}
 T {2 switched units} 2740 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MW2[3:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 0 0 0 {name=l93 sig_type=std_logic lab=gs2}
 C {lab_pin.sym} 3220 0 2 0 {name=l94 sig_type=std_logic lab=VDD}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 3330 450 0 0 {name=l105 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3370 450 2 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3370 480 2 0 {name=l107 sig_type=std_logic lab=gs2}
 T {4 switched units} 3140 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] L=0.75 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MW3[7:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 0 0 0 {name=l109 sig_type=std_logic lab=gs3}
 C {lab_pin.sym} 3620 0 2 0 {name=l110 sig_type=std_logic lab=VDD}

@@ -172,11 +172,14 @@ each case found there, in the same form as above.
        corner, because x followed the unit gates through a floating level
        shift and fell onto the anode while the signal charged the gates.
      - Serious
-     - Not held at vsum: three regulated inputs let x fall onto the anode
-       within 1 to 2 ns, latched or overdrove. The level shift was kept and
-       the units were shortened to 12/0.75, which halves their gate charge.
-       M2 keeps 0.17 V at ss_cold (0.25 V planned) and 0.21 to 0.36 V at the
-       other corners, and the 16 pC gain is within 1.4 % of nominal.
+     - Not mended. x is not held at vsum: three regulated inputs let x fall
+       onto the anode within 1 to 2 ns, latched or overdrove. Units of
+       12/0.75 halved the gate charge and gave M2 0.17 V at ss_cold, but
+       bent the conversion with pulse width (conv6 4.33 LSB against 2), so
+       the units are 12/1.5 again and M2 keeps 19 to 62 mV at the 16 pC
+       peak (fe_full_scale). The 16 pC gain stays within 1.8 % of nominal:
+       the charge arrives inside the window. Open as a known limitation;
+       failures/channel-full-scale-compression.md has the trade.
      - ``fe_gain_full_scale`` (``fe_full_scale``, 16 pC in 5 ns, 10 and
        50 pF, every corner, m2_vds_min_v printed)
    * - C2

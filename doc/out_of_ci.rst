@@ -79,3 +79,46 @@ allows today. This is a failure of the case, described in
 what the locked corners keep together (``benches/crossings.toml``): ss at
 1.7 V and -40 C, ff at 1.7 V and 85 C, ff with high resistors and capacitors,
 and ss with low ones. It has not been run on this design yet.
+
+4. Mismatch of the gain steps
+=============================
+
+``signoff sim signoff/pipscint.toml gain_codes --corner tt --samples 30``
+draws 30 mismatch samples of the gain mirror (12/1.5 units) at tt and takes
+the mirror's gain at 0.3 mA for every code, with the conveyor and the gain
+mirror extracted from their layouts. The run was made on the tree of commit COMMIT_GC before it
+was committed, with the same files. Each step is the change of gain between
+adjacent codes as a share of the ideal step, 1/6 of the unity gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (30 samples)
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - gain at code 0 against 1/16 (gain_code0_rel)
+     - 1.0044
+     - 0.0069
+     - 0.9880
+     - 1.0197
+   * - gain at code 15 against 21/96 (gain_code15_rel)
+     - 1.0036
+     - 0.0047
+     - 0.9963
+     - 1.0150
+   * - smallest step (min_step)
+     - 0.952
+     - 0.036
+     - 0.857
+     - 0.991
+   * - largest step (max_step)
+     - 1.054
+     - 0.036
+     - 1.016
+     - 1.181
+
+Every sample is monotonic: the smallest step of any sample is 0.86 of the
+ideal one, against the gain_monotonic row's 0.001. The unity gain spreads by
+0.69 % (sigma), which the trim takes out.

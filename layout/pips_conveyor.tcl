@@ -16,6 +16,7 @@ set size(cancel) {0.42   20     1}
 set size(off)    {1      0.15   1}
 set size(boost)  {1      2      1}
 set res_l        12
+set cancel_res_l 18
 set rc_l         10
 set delay_l      131.25
 set crc_size     {100    100}
@@ -101,8 +102,13 @@ set units [list \
 for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
 set y [row n $x_rows 6.0 $units]
 
+# The cancel sink's source resistor is longer than the other rows' (res_l),
+# which sets the zero-charge code.
 lassign $size(cancel) w l
+set res_rows $res_l
+set res_l $cancel_res_l
 set y [row n $x_rows $y [list [list $w $l ib cancel scn VSS]]]
+set res_l $res_rows
 
 # ============================================================================
 #  I_B array and M2, inside the guard ring

@@ -6,7 +6,7 @@
 #  Sizes
 # ============================================================================
 #                  w      l      fingers
-set size(unit)   {12     0.75   1}
+set size(unit)   {12     1.5    1}
 set size(bias)   {2      8      1}
 set size(md)     {10     0.15   60}
 set size(off)    {1      0.15   1}

@@ -35,3 +35,9 @@ the signoff run of fe_full_scale (16 pC in 5 ns, 10 and 50 pF) M2 keeps 0.17 V a
 ss_cold, 0.21 V at ss_hot, 0.23 V at tt and 0.25 to 0.36 V at the fast corners
 (26 to 52 mV before), against the plan's 0.25 V at ss_cold, and the charge gain is
 within -1.35 to +0.19 %.
+
+Later the 12/0.75 units were found to bend the whole conversion with pulse width
+(conv6 4.33 LSB against 2), and the units went back to 12/1.5. fe_full_scale then
+reads an M2 margin of 19 to 62 mV over the corners (sim runs of the extracted cells
+with 12/1.5 units, 10 and 50 pF), with the 16 pC gain within -1.8 %. The trade and
+its runs are in channel-full-scale-compression.md.
