@@ -78,7 +78,61 @@ allows today. This is a failure of the case, described in
 ``make crossings`` runs each block's shortest bench at four corners that cross
 what the locked corners keep together (``benches/crossings.toml``): ss at
 1.7 V and -40 C, ff at 1.7 V and 85 C, ff with high resistors and capacitors,
-and ss with low ones. It has not been run on this design yet.
+and ss with low ones. The conveyor and the gain mirror are simulated from
+their extraction, every other block from its schematic. The run below is
+``make crossings`` on commit 762a9d8 (exit 0: every run gave its figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench, figure (limit of its row)
+     - ss_cold
+     - ff_hot_1v7
+     - ff_passives_high
+     - ss_passives_low
+   * - reference, ref_start, start_us (at most 10)
+     - 0.086
+     - 0.060
+     - 0.042
+     - 0.088
+   * - gain mirror, gain_codes, min_step (at least 0.001)
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - front end, fe_gain, gain_err_pct at 5 / 10 ns (-3 to 3)
+     - -0.97 / -0.89
+     - -1.67 / -1.56
+     - -0.66 / -0.50
+     - -2.11 / -1.98
+   * - OTA, ota_loop, pm_deg (at least 60)
+     - 86.6
+     - 87.4
+     - 83.8
+     - 90.0
+   * - converter, adc_static, fit_lsb (at most 1)
+     - 0.43
+     - 0.54
+     - 0.23
+     - 0.53
+   * - conveyor, conv_zin, zin_max_ohm (at most 200)
+     - 161
+     - 169
+     - 131
+     - 188
+   * - conveyor, conv_loop, pm_deg at 10 / 50 pF (at least 50)
+     - 132 / 121
+     - 130 / 109
+     - 129 / 118
+     - 130 / 99
+
+No block stops working at a crossing, and every figure is inside the limit of
+its row. The closest are the conveyor's input impedance and the front-end gain
+with low passives at ss and 85 C (188 ohm against 200, -2.1 % against -3 %):
+the low-resistance corner lowers the bias currents that set the conveyor's
+loop gain. conv_zin reads the conveyor's own impedance (voltage over the
+current into it), which the capacitance beside the anode does not change, so
+both capacitances give the same figure.
 
 4. Mismatch of the gain steps
 =============================
@@ -86,8 +140,8 @@ and ss with low ones. It has not been run on this design yet.
 ``signoff sim signoff/pipscint.toml gain_codes --corner tt --samples 30``
 draws 30 mismatch samples of the gain mirror (12/1.5 units) at tt and takes
 the mirror's gain at 0.3 mA for every code, with the conveyor and the gain
-mirror extracted from their layouts. The run was made on the tree of commit COMMIT_GC before it
-was committed, with the same files. Each step is the change of gain between
+mirror extracted from their layouts. The run was made on the working tree just before commit 762a9d8, with the
+same design files. Each step is the change of gain between
 adjacent codes as a share of the ideal step, 1/6 of the unity gain.
 
 .. list-table::
