@@ -128,9 +128,11 @@ their extraction, every other block from its schematic. The run below is
 
 No block stops working at a crossing, and every figure is inside the limit of
 its row. The closest are the conveyor's input impedance and the front-end gain
-with low passives at ss and 85 C (188 ohm against 200, -2.1 % against -3 %):
-the low-resistance corner lowers the bias currents that set the conveyor's
-loop gain. conv_zin reads the conveyor's own impedance (voltage over the
+with low passives at ss and 85 C (188 ohm against 200, -2.1 % against -3 %).
+The same bench at the locked ss_hot corner (slow transistors at 85 C and
+1.7 V with high passives) read -2.24 % in a sim run of this design, so the
+slow hot transistors rather than the passives set the front-end figure; the
+cause of the impedance figure was not separated. conv_zin reads the conveyor's own impedance (voltage over the
 current into it), which the capacitance beside the anode does not change, so
 both capacitances give the same figure.
 
