@@ -28,7 +28,7 @@ ngspice through d_cosim.
 ## 1. Results
 
 The table below is copied from `spec/table.md` of `signoff run
-signoff/pipscint.toml` in a clean-clone CI run of commit 97923d4 (2026-12-23,
+signoff/pipscint.toml` in a clean-clone CI run of commit 762a9d8 (2026-12-23,
 signoff 1.6c), whose design files are those of this landing; later commits
 change documents and the pending list only. The conveyor and the gain mirror are simulated from their extracted
 layout (Magic, capacitance only) and every other block from its schematic, at

@@ -11,3 +11,10 @@ same history and prints the difference as memory_lsb. The cause is not isolated
 yet. The integrator's start level (vstart and the hold capacitor), which moves
 with the reset kick of the previous conversion, is the first suspect, as in
 integrator-shared-header.md.
+
+With the 12/1.5 mirror units (commit 762a9d8), wake_gain at ss_cold and gain
+code 15 reads 500 after idle and 495 after a conversion (memory_lsb 5), and the
+first conversion after en returns from a drop reads 505, so the own row
+first_conversion_gain misses with 5 LSB (clean-clone CI run of that commit;
+the other corners read 0 or 1). It stands on the pending list. Whether the
+return conversion's error and the memory share a cause was not examined.
