@@ -188,13 +188,14 @@ proc resistor {kind x y l net_low net_high} {
 #  Unit row
 # ============================================================================
 # Each unit is {w l gate drain source resistor_end}; with a resistor end the
-# source reaches that net through a res_high_po of length res_l.
+# source reaches that net through a res_high_po of length res_len, which is
+# res_l unless the row gives its own.
 # Gates leave upward to m2 buses above the row, drains and sources downward
 # to buses below it. Devices are top-aligned under a tap strip in li, which
 # the gate stubs cross on metal1.
 
-proc row {type x0 y0 units} {
-    global res_l
+proc row {type x0 y0 units {res_len ""}} {
+    if {$res_len eq ""} { set res_len $::res_l }
     set below {}
     set above {}
     set w_max 0
@@ -222,8 +223,8 @@ proc row {type x0 y0 units} {
 
     set y $y0
     foreach net $below { set bus_y($net) [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
-    set res_y [expr {$y + 1.0 + $res_l / 2.0 + 2.1}]
-    if {$with_res} { set y [expr {$res_y + $res_l / 2.0 + 2.1}] }
+    set res_y [expr {$y + 1.0 + $res_len / 2.0 + 2.1}]
+    if {$with_res} { set y [expr {$res_y + $res_len / 2.0 + 2.1}] }
     set base [expr {$y + ($type eq "p" ? 1.6 : 0.8)}]
     set tap_y [expr {$base + $w_max + 1.1}]
     set y [expr {$tap_y + 1.0}]
@@ -250,8 +251,8 @@ proc row {type x0 y0 units} {
             rect metal1 [expr {$x_s - 0.115}] $y_bot [expr {$x_s + 0.115}] $bus_y($source)
             via1 $x_s $bus_y($source)
         } else {
-            device sky130_fd_pr__res_high_po_0p35 $x_s $res_y l $res_l
-            set head [expr {$res_l / 2.0 + 1.0}]
+            device sky130_fd_pr__res_high_po_0p35 $x_s $res_y l $res_len
+            set head [expr {$res_len / 2.0 + 1.0}]
             rect metal1 [expr {$x_s - 0.115}] $y_bot [expr {$x_s + 0.115}] [expr {$res_y + $head}]
             rect metal1 [expr {$x_s - 0.115}] [expr {$res_y - $head}] [expr {$x_s + 0.115}] $bus_y($far)
             via1 $x_s $bus_y($far)

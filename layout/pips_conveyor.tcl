@@ -105,10 +105,7 @@ set y [row n $x_rows 6.0 $units]
 # The cancel sink's source resistor is longer than the other rows' (res_l),
 # which sets the zero-charge code.
 lassign $size(cancel) w l
-set res_rows $res_l
-set res_l $cancel_res_l
-set y [row n $x_rows $y [list [list $w $l ib cancel scn VSS]]]
-set res_l $res_rows
+set y [row n $x_rows $y [list [list $w $l ib cancel scn VSS]] $cancel_res_l]
 
 # ============================================================================
 #  I_B array and M2, inside the guard ring
