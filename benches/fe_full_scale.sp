@@ -4,8 +4,9 @@
 * cdet comes from the row (at), so the deck leaves it undefined.
 .param qfull=16p vsum_level=1.0
 
-* KLU solves these transient runs about a fifth faster than the default
-* sparse solver, with the same figures at tt. .noise decks keep the default.
+* KLU, as in fe_gain, where it gave the same figures at tt and ran a fifth
+* faster. This deck ran with it at all five corners; it was not compared with
+* a run without it.
 .option klu
 
 * ============================================================================
