@@ -19,6 +19,12 @@
 * 0.12 uA with it and 0.005 uA without, so the powered-down figure is high.
 .option gmin=1e-10
 
+* KLU with that gmin: wake at tt and wake_gain at ss_cold (the case that
+* stopped with KLU and the default gmin) gave the same figures as the default
+* solver (wake at tt in 356 s of transient time against 538 s); conv8 at
+* ss_hot gave the same codes.
+.option klu
+
 * Supply
 vdd VDD 0 {vdd}
 

@@ -11,9 +11,9 @@
 * en is high from the start, so the run begins at the channel's operating
 * point: the pedestal of a settled channel, without a wake transient to
 * simulate. The logic still counts its wake cycles after rst_n rises, and is
-* ready by edge 52. The trigger is sampled at edge 54, which opens the window
+* ready by edge 60. The trigger is sampled at edge 62, which opens the window
 * (E0).
-.param t_open = {10n + 54 * period}
+.param t_open = {10n + 62 * period}
 
 .csparam t_open = {t_open}
 .csparam period = {period}

@@ -4,7 +4,7 @@
 *
 * The deck sets gain_code bits (level_g3..level_g0) and charge. trig stays
 * high, so conversions follow back to back: the first window opens at the
-* 52nd edge after en rises (two synchronizer stages, 48 wake cycles, ready),
+* 60th edge after en rises (two synchronizer stages, 56 wake cycles, ready),
 * and each later one 19 cycles on.
 
 .include benches/fixture.spice
@@ -13,20 +13,20 @@
 .param cdet   = 30p
 .param width  = 5n
 
-* en rises before edge 0, falls in the SAR of the fifth conversion (edge 127
-* plus 8.5 cycles), and rises again before edge 167.
+* en rises before edge 0, falls in the SAR of the fifth conversion (edge 135
+* plus 8.5 cycles), and rises again before edge 175.
 .param t_enable  = 5n
-.param t_drop    = {10n + 135.5 * period}
-.param t_return  = {10n + 167 * period - 5n}
-.param edge_one  = 51
-.param edge_back = 218
+.param t_drop    = {10n + 143.5 * period}
+.param t_return  = {10n + 175 * period - 5n}
+.param edge_one  = 59
+.param edge_back = 234
 
 * The settled codes come from three conversions more than 20 us after en
 * returns. trig falls once the window after the return is open, and the clock
 * stops in between with the channel idle, so the wait costs few time steps.
 * Every switch falls in the clock's low half.
-.param edge_pause   = 238
-.param edge_settled = 810
+.param edge_pause   = 254
+.param edge_settled = 816
 .param t_trig_low = {10n + (edge_back + 0.75) * period}
 .param t_resume   = {10n + (edge_settled - 0.25) * period}
 

@@ -118,6 +118,15 @@ C {lab_pin.sym} 2580 0 0 0 {name=l77 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2620 0 2 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 30 2 0 {name=l79 sig_type=std_logic lab=anode}
 T {anode clamp, conducts below about 0.2 V} 2560 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MAOFF L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 370 2 0 {name=l1050 sig_type=std_logic lab=anode}
+C {lab_pin.sym} 2580 400 0 0 {name=l1051 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2620 400 2 0 {name=l1052 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 430 2 0 {name=l1053 sig_type=std_logic lab=VSS}
+T {anode to VSS powered down: every wake starts from an empty C_DET. An anode} 2560 460 0 0 0.3 0.3 {}
+T {left near its level after a 1 us drop was pulled to 0.33 V by I_B before} 2560 490 0 0 0.3 0.3 {}
+T {the loop held it; x then recovered 0.2 us later (wake_gain ss_cold, 5 LSB).} 2560 520 0 0 0.3 0.3 {}
+T {W 2: about 30 ns with 30 pF, 50 ns with 50 pF} 2560 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=MCN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -30 2 0 {name=l80 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 2880 0 0 0 {name=l81 sig_type=std_logic lab=ib}

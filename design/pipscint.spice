@@ -26,9 +26,12 @@ xwake_tie  VSS VSS VDD VDD wake_hi wake_lo sky130_fd_sc_hd__conb_1
 * ============================================================================
 *  Conversion control
 * ============================================================================
-* Wake count 48 (110000): 1.5 us at 32 MHz.
+* Wake count 56 (111000): 1.75 us at 32 MHz. With 48 (the logic's default)
+* the first window opened while x was still recovering from the anode's
+* recharge: at gain code 15 and ss_cold the first conversion after en
+* returned read 2 LSB high with the anode switch, 1 LSB with 56 (wake_gain).
 
-abridge_in [clk_g rst_n en trig g3 g2 g1 g0 wake_hi wake_hi wake_lo wake_lo wake_lo wake_lo cmp]
+abridge_in [clk_g rst_n en trig g3 g2 g1 g0 wake_hi wake_hi wake_hi wake_lo wake_lo wake_lo cmp]
 + [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp] pips_to_logic
 
 actrl [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp]

@@ -93,7 +93,8 @@ the bench or run that covers it. Bench names are those of
      - A 48-cycle wake count plus a conversion is 2.06 us, above the 1 us
        stretch.
      - Minor
-     - The wake count is a port of the logic.
+     - The wake count is a port of the logic. The channel ties it to 56
+       (C6), so the first settled conversion ends 2.38 us after enable.
      - ``wake_time_stretch`` (printed)
    * - M3
      - The sequence table called the window's last cycles both integrating
@@ -223,3 +224,14 @@ each case found there, in the same form as above.
        gives the integrated current of 8 pC at unity, against 1 + code/6,
        at every corner.
      - ``gain_pulsed`` (a figure, not a row, until it meets 3 %)
+   * - C6
+     - The first conversion after en returned from a 1 us drop read 5 LSB
+       high at gain code 15 and ss_cold: the anode still held its level, the
+       I_B sink pulled it down before the loop held it, and the loop's
+       recharge through M2 left x unsettled at the window.
+     - Serious
+     - The anode is switched to VSS powered down, so every wake recharges
+       C_DET from 0 V as after sleep, and the wake count is 56 (1 LSB at
+       ss_cold). This departs from the plan, which keeps the anode's voltage
+       powered down. Three attempts in failures/channel-wake-after-drop.md.
+     - ``wake_gain`` (``first_conversion_gain``), ``wake``

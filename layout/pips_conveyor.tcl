@@ -14,6 +14,7 @@ set size(msrc)   {12     0.5    2}
 set size(clamp)  {2      0.5    1}
 set size(cancel) {0.42   20     1}
 set size(off)    {1      0.15   1}
+set size(aoff)   {2      0.15   1}
 set size(boost)  {1      2      1}
 set res_l        12
 set cancel_res_l 18
@@ -86,19 +87,21 @@ set x_rows [expr {$column(VSS) + 10.0}]
 resistor res_high_po_0p35 2.0 4.4 $delay_l en dly
 
 # ============================================================================
-#  Switches, clamp, M1 and cancel sink
+#  Switches, clamp, anode switch, M1 and cancel sink
 # ============================================================================
 
 lassign $size(off) w l
 lassign $size(clamp) w_clamp l_clamp
 lassign $size(m1) w_m1 l_m1 fingers
 lassign $size(boost) w_boost l_boost
+lassign $size(aoff) w_aoff l_aoff
 set units [list \
     [list $w $l en_b ib VSS ""] \
     [list $w $l en_b g2 VSS ""] \
     [list $w $l en_b dly VSS ""] \
     [list $w_boost $l_boost boost vbp VSS ""] \
-    [list $w_clamp $l_clamp ib VDD anode ""]]
+    [list $w_clamp $l_clamp ib VDD anode ""] \
+    [list $w_aoff $l_aoff en_b anode VSS ""]]
 for {set finger 0} {$finger < $fingers} {incr finger} { lappend units [list $w_m1 $l_m1 anode g2 VSS ""] }
 set y [row n $x_rows 6.0 $units]
 

@@ -114,7 +114,7 @@ The channel's ports are listed below (`design/pipscint.spice`).
 | `g3`..`g0`    | in        | `clk`          | gain code, gain 1 + code/6; loaded outside the window      |
 | `code9`..`code0` | out    | `clk`          | conversion result, registered 17 cycles after the window opens |
 | `valid`       | out       | `clk`          | high for the one cycle in which a new code is registered   |
-| `ready`       | out       | `clk`          | high once the wake count (48 cycles) has passed after `en` |
+| `ready`       | out       | `clk`          | high once the wake count (56 cycles, 1.75 us) has passed after `en` |
 | `VDD`, `VSS`  | supply    |                | 1.7 to 1.9 V                                                |
 
 The sequence, in clock cycles from the edge that opens the window, is given

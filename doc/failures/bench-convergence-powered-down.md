@@ -19,3 +19,9 @@ KLU. conv8 then ran at all five corners (zero codes 26, 16, 28, 27 and 44,
 gain -1.18, -12.3, -12.9, +13.0 and +12.6 %), within a code of the same run
 before the change where both ran. The front-end decks and the static converter
 deck keep KLU, after runs of all three at all five corners.
+
+Later, KLU was set in the fixture again, with gmin at 100 pS: copies of the
+run decks of wake at tt and wake_gain at ss_cold (commit fddd276) gave the
+same figures as without KLU (wake 512/513/512/511, wake_gain at ss_cold
+501/505/500/495); wake at tt took 356 against 538 s of transient time, run
+alone. conv8 at ss_hot gave the same codes (28 and 458).

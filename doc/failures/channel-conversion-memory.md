@@ -16,5 +16,6 @@ With the 12/1.5 mirror units (commit 762a9d8), wake_gain at ss_cold and gain
 code 15 reads 500 after idle and 495 after a conversion (memory_lsb 5), and the
 first conversion after en returns from a drop reads 505, so the own row
 first_conversion_gain misses with 5 LSB (clean-clone CI run of that commit;
-the other corners read 0 or 1). It stands on the pending list. Whether the
-return conversion's error and the memory share a cause was not examined.
+the other corners read 0 or 1). That error had its own cause, the anode's
+level at the return, and is mended (channel-wake-after-drop.md); the memory
+stayed at 5 LSB in all four of its attempts. Its cause is still not isolated.
