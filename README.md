@@ -28,9 +28,8 @@ ngspice through d_cosim.
 ## 1. Results
 
 The table below is copied from `spec/table.md` of `signoff run
-signoff/pipscint.toml` in a clean-clone CI run of commit 762a9d8 (2026-12-23,
-signoff 1.6c), whose design files are those of this landing; later commits
-change documents and the pending list only. The conveyor and the gain mirror are simulated from their extracted
+signoff/pipscint.toml` in a clean-clone CI run of commit 7c4a3d7 (2026-12-24,
+signoff 1.6c), whose design files are those of this landing. The conveyor and the gain mirror are simulated from their extracted
 layout (Magic, capacitance only) and every other block from its schematic, at
 the corners of the locked limits. The whole-channel rows run every analog block
 on transistors with the logic in d_cosim. The drawn front end's own
@@ -42,19 +41,19 @@ yet met are on the pending list (section 4).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge gain of conveyor and gain mirror at 8 pC, unity code, before trim, against 1/16 | at least -3, at most 3 | -2.245 | % | ss_hot | -2.245 | -0.59046 | met on the schematic |
-| conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 161.15 | ohm | ff_hot cdet=10p | 132.73 | 161.15 | met on the schematic |
-| conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 105.67 | deg | ss_hot cdet=50p | 105.67 | 131.95 | met on the schematic |
+| charge gain of conveyor and gain mirror at 8 pC, unity code, before trim, against 1/16 | at least -3, at most 3 | -2.2449 | % | ss_hot | -2.2449 | -0.59042 | met on the schematic |
+| conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 161.16 | ohm | ff_hot cdet=10p | 132.74 | 161.16 | met on the schematic |
+| conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 105.67 | deg | ss_hot cdet=50p | 105.67 | 131.93 | met on the schematic |
 | smallest gain step between adjacent codes, as a share of the ideal step of 1/6 (every code monotonic) | at least 0.001 | 0.99992 |  | ff_cold | 0.99992 | 0.99999 | met on the schematic |
 | six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 1.4952 | LSB | tt | 1.4952 | 1.4952 | met on the schematic |
 | 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | 12.995 | % | ff_cold | -12.925 | 12.995 | met on the schematic |
-| enable to the end of the first conversion within 1 LSB of settled | at most 3 | 2.13 | us | tt | 2.13 | 2.13 | met on the schematic |
-| enable to the end of the first conversion within 1 LSB of settled (stretch) | at most 1 | 2.13 | us | tt | 2.13 | 2.13 | missed on the schematic (stretch) |
+| enable to the end of the first conversion within 1 LSB of settled | at most 3 | 2.38 | us | tt | 2.38 | 2.38 | met on the schematic |
+| enable to the end of the first conversion within 1 LSB of settled (stretch) | at most 1 | 2.38 | us | tt | 2.38 | 2.38 | missed on the schematic (stretch) |
 | first conversion after enable, and after enable dropped during a conversion, against the settled code of the same charge | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 3.0256 | LSB | tt, sigma of 30 samples | 3.0256 | 3.0256 | met on the schematic |
+| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 3.7539 | LSB | tt, sigma of 30 samples | 3.7539 | 3.7539 | met on the schematic |
 | input-referred noise before quantization, 30 pF anode, estimated from .noise | at most 4 | 3.6825 | fC | tt | 3.6825 | 3.6825 | met on the schematic |
 | supply power converting at 1 MS/s | at most 2.5 | 1.5167 | mW | tt | 1.5167 | 1.5167 | met on the schematic |
-| supply current powered down | at most 5 | 0.12198 | uA | ff_hot | 0.12198 | 0.12198 | met on the schematic |
+| supply current powered down | at most 5 | 0.12258 | uA | ff_hot | 0.12258 | 0.12258 | met on the schematic |
 | integrator OTA phase margin in its least stable connection, loaded by the DAC | at least 60 | 84.76 | deg | ff_cold | 84.76 | 88.957 | met on the schematic |
 | time after the supply settles until the reference current exceeds half its typical value, worst of a 10 us and a 1 ms ramp from zero | at most 10 | 0.09618 | us | ss_hot | 0.03879 | 0.09618 | met on the schematic |
 | integral nonlinearity over 1 to 100 photoelectrons, model | at most 1.5 |  | LSB |  |  |  | not measured |
@@ -66,11 +65,11 @@ yet met are on the pending list (section 4).
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | zero-charge code, untrimmed, at least three pedestal sigmas (3 x 5 LSB) above code 0, so the first photoelectron is not lost | at least 15 | 16 | code | ss_cold | 16 | 44 | met on the schematic |
-| charge gain of conveyor and gain mirror at 16 pC in 5 ns, unity code, before trim, against 1/16 | at least -3, at most 3 | -1.7659 | % | ss_hot cdet=10p | -1.7659 | -0.33787 | met on the schematic |
+| charge gain of conveyor and gain mirror at 16 pC in 5 ns, unity code, before trim, against 1/16 | at least -3, at most 3 | -1.766 | % | ss_hot cdet=10p | -1.766 | -0.33785 | met on the schematic |
 | phase margin of the loop that holds x at the summing-node level, at mirror currents of 4 uA, 0.3 mA and 3 mA | at least 50 | 92.265 | deg | ss_hot | 92.265 | 107.68 | met on the schematic |
 | converter alone, known levels through the conversion control: worst code residual from the straight-line fit | at most 1 | 0.59463 | LSB | ff_cold | 0.22935 | 0.59463 | met on the schematic |
-| first conversion after enable, and after en dropped during a conversion, at gain code 15, against the settled code | at most 1 | 5 | LSB | ss_cold | 0 | 5 | missed on the schematic |
-| enable to the end of the first conversion within 1 LSB of settled, at gain code 15 | at most 3 | 2.13 | us | tt | 2.13 | 2.13 | met on the schematic |
+| first conversion after enable, and after en dropped during a conversion, at gain code 15, against the settled code | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| enable to the end of the first conversion within 1 LSB of settled, at gain code 15 | at most 3 | 2.38 | us | tt | 2.38 | 2.38 | met on the schematic |
 
 ## 2. Use
 
