@@ -7,14 +7,13 @@
 module tb_pips_ctrl;
 
     localparam real PERIOD = 31.25;
-    localparam int  WAKE   = 5;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       trig = 1'b0;
     logic [3:0] gain = 4'd0;
-    logic [5:0] wake = 6'(WAKE);
+    logic [5:0] wake = 6'd5;
     logic       cmp;
 
     logic       int_rst, hold, track, compare, valid, ready;
@@ -25,137 +24,279 @@ module tb_pips_ctrl;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Converter: the top plate rises above the start level once the DAC passes the input
-    int level = 0;
-    assign cmp = int'(dac) > level;
+    // ========================================================================
+    //  Converter
+    // ========================================================================
+    // The top plate rises above the start level once the DAC passes the
+    // input. With noisy set, cmp is random, as from a comparator at its offset.
+
+    int   level = 0;
+    logic noisy = 1'b0;
+    logic coin  = 1'b0;
+
+    always @(negedge clk) coin = 1'($urandom_range(0, 1));
+    assign cmp = noisy ? coin : int'(dac) > level;
+
+    // ========================================================================
+    //  Reference model
+    // ========================================================================
+    // phase is the cycle of the conversion counted from the trigger edge, or
+    // IDLE. edges counts rising edges since the reset was released.
+
+    localparam int IDLE = -1;
+
+    int         phase;
+    int         edges;
+    logic [9:0] model_dac, model_code;
+    logic [3:0] model_gain;
+    logic       model_ready;
+    wire        model_reset_n = rst_n & en;
+
+    always @(posedge clk or negedge model_reset_n) begin
+        if (!model_reset_n) begin
+            phase       <= IDLE;
+            edges       <= 0;
+            model_dac   <= '0;
+            model_code  <= '0;
+            model_gain  <= '0;
+            model_ready <= 1'b0;
+        end else begin
+            edges       <= edges + 1;
+            model_ready <= edges + 1 >= int'(wake) + 3;
+
+            // Gain code frozen from the trigger edge until cycle 6 has passed
+            if (phase == IDLE && model_ready && trig)
+                phase <= 0;
+            else if (phase == 17)
+                phase <= IDLE;
+            else if (phase != IDLE)
+                phase <= phase + 1;
+
+            if (!(phase == IDLE && model_ready && trig) && !(phase >= 0 && phase <= 5))
+                model_gain <= gain;
+
+            // Successive approximation: bit 9 - (phase - 7) is decided at the end of its cycle
+            if (phase == 6)
+                model_dac <= 10'h200;
+            else if (phase >= 7 && phase <= 15) begin
+                model_dac[9 - (phase - 7)]     <= !cmp;
+                model_dac[9 - (phase - 7) - 1] <= 1'b1;
+            end else if (phase == 16) begin
+                model_code    <= model_dac;
+                model_code[0] <= !cmp;
+                model_dac     <= '0;
+            end
+        end
+    end
+
+    // ========================================================================
+    //  Checks
+    // ========================================================================
 
     int failures = 0;
     int checks   = 0;
 
-    task automatic expect_bit(input string name, input logic got, input logic want, input int cycle);
+    task automatic expect_equal(input string name, input logic [9:0] got, input logic [9:0] want);
         checks++;
         if (got !== want) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %0t: %s = %b, expected %b (cycle %0d)", $time, name, got, want, cycle);
+                $display("FAIL %t: %s = %h, expected %h (phase %0d)", $realtime, name, got, want, phase);
         end
     endtask
 
-    task automatic expect_idle(input int cycle);
-        expect_bit("int_rst", int_rst, 1'b1, cycle);
-        expect_bit("hold", hold, 1'b1, cycle);
-        expect_bit("track", track, 1'b1, cycle);
-        expect_bit("compare", compare, 1'b0, cycle);
-        expect_bit("valid", valid, 1'b0, cycle);
-        expect_bit("dac zero", dac == '0, 1'b1, cycle);
+    // Every output against the model, mid-cycle and just after each change of en
+    task automatic compare_outputs;
+        logic in_window;
+        in_window = phase >= 0 && phase <= 6;
+        expect_equal("int_rst", int_rst, !in_window);
+        expect_equal("hold",    hold,    phase == IDLE || phase >= 17);
+        expect_equal("track",   track,   phase == IDLE || phase == 4 || phase == 5 || phase >= 17);
+        expect_equal("compare", compare, phase >= 7 && phase <= 16);
+        expect_equal("valid",   valid,   phase == 17);
+        expect_equal("ready",   ready,   model_ready);
+        expect_equal("dac",     dac,     model_dac);
+        expect_equal("code",    code,    model_code);
+        expect_equal("gain_code", gain_code, model_gain);
     endtask
 
+    always @(negedge clk) compare_outputs();
+    always @(en or rst_n) #1 compare_outputs();
+
+    // The code against the converter's level, for each conversion that ends
+    int conversions = 0;
+
+    always @(negedge clk)
+        if (valid === 1'b1) begin
+            conversions++;
+            if (!noisy) expect_equal("code against level", code, 10'(level));
+        end
+
+    // Gain code held through the window, whatever the model says
+    logic [3:0] window_gain;
+
+    always @(negedge clk)
+        if (phase == 0)
+            window_gain = gain_code;
+        else if (phase >= 1 && phase <= 6)
+            expect_equal("gain held in the window", gain_code, window_gain);
+
     // ========================================================================
-    //  Expected outputs after the trigger edge, cycle by cycle
+    //  Stimulus
     // ========================================================================
 
-    task automatic check_cycle(input int cycle, input int target);
-        logic [9:0] decided;
-        decided = 10'(target) & ~((10'h3ff) >> (cycle - 7));
-        expect_bit("int_rst", int_rst, !(cycle <= 6), cycle);
-        expect_bit("hold", hold, cycle >= 17, cycle);
-        expect_bit("track", track, (cycle >= 4 && cycle <= 5) || cycle >= 17, cycle);
-        expect_bit("compare", compare, cycle >= 7 && cycle <= 16, cycle);
-        expect_bit("valid", valid, cycle == 17, cycle);
-        if (cycle >= 7 && cycle <= 16)
-            expect_bit("dac trial", dac == (decided | (10'h200 >> (cycle - 7))), 1'b1, cycle);
-        else
-            expect_bit("dac start", dac == '0, 1'b1, cycle);
-        if (cycle == 17)
-            expect_bit("code", code == 10'(target), 1'b1, cycle);
+    task automatic cycles(input int count);
+        repeat (count) @(negedge clk);
     endtask
 
-    // One conversion: trig is sampled at the next rising edge, checks run on falling edges
-    task automatic convert(input int target, input int drop_at);
-        logic [3:0] frozen;
+    task automatic wait_ready;
+        int waited = 0;
+        while (ready !== 1'b1 && waited < 200) begin
+            @(negedge clk);
+            waited++;
+        end
+        expect_equal("ready within 200 cycles", ready, 1'b1);
+    endtask
+
+    // One trigger pulse and the whole conversion after it
+    task automatic convert(input int target);
         level = target;
         @(negedge clk) trig = 1'b1;
-        @(posedge clk) frozen = gain;
         @(negedge clk) trig = 1'b0;
-        for (int cycle = 0; cycle <= 18; cycle++) begin
-            if (cycle == drop_at) begin
-                en = 1'b0;
-                #1;
-                expect_idle(cycle);
-                expect_bit("ready", ready, 1'b0, cycle);
-                return;
-            end
-            if (cycle <= 17)
-                check_cycle(cycle, target);
-            else
-                expect_idle(cycle);
-            if (cycle <= 6)
-                expect_bit("gain frozen", gain_code == frozen, 1'b1, cycle);
-            gain = 4'($urandom_range(0, 15));
-            @(negedge clk);
-        end
-        expect_bit("gain loaded", gain_code == gain, 1'b1, 19);
+        cycles(19);
     endtask
 
-    task automatic wake_up;
-        int cycles = 0;
-        @(negedge clk) en = 1'b1;
-        while (!ready && cycles < 200) begin
-            @(negedge clk);
-            cycles++;
-            if (!ready) expect_idle(-1);
-        end
-        expect_bit("ready after wake", ready, 1'b1, cycles);
-        expect_bit("wake count", cycles == WAKE + 3, 1'b1, cycles);
+    // A trigger, then en low at the given cycle of the conversion and back
+    task automatic drop_en(input int at);
+        level = $urandom_range(0, 1023);
+        @(negedge clk) trig = 1'b1;
+        @(negedge clk) trig = 1'b0;
+        cycles(at);
+        #3 en = 1'b0;
+        cycles(2);
+        en = 1'b1;
+        wait_ready();
     endtask
 
-    // ========================================================================
-    //  Sequence
-    // ========================================================================
-
-    int seed = 1223;
+    int seed    = 1223;
+    int dropped = 0;
+    int ends[6] = '{0, 1023, 512, 511, 1, 1022};
 
     initial begin
         void'($urandom(seed));
+        $timeformat(-9, 2, " ns", 0);
 
+        // Power-up and wake
         #(3 * PERIOD) rst_n = 1'b1;
-        wake_up();
+        cycles(2);
+        en = 1'b1;
+        wait_ready();
 
         // Trigger before ready is ignored
-        @(negedge clk) en = 1'b0;
-        @(negedge clk) en = 1'b1;
+        en = 1'b0;
+        cycles(1);
+        en = 1'b1;
         trig = 1'b1;
-        repeat (3) begin
-            @(negedge clk);
-            expect_idle(-2);
-        end
+        cycles(3);
         trig = 1'b0;
-        while (!ready) @(negedge clk);
+        wait_ready();
 
         // Codes at both ends and at random
-        convert(0, -1);
-        convert(1023, -1);
-        convert(512, -1);
-        convert(511, -1);
-        repeat (40) convert($urandom_range(0, 1023), -1);
+        foreach (ends[index]) convert(ends[index]);
+        repeat (40) convert($urandom_range(0, 1023));
 
-        // en dropped at every cycle of a conversion, then a clean conversion
-        for (int drop = 0; drop <= 18; drop++) begin
-            convert($urandom_range(0, 1023), drop);
-            repeat (2) @(negedge clk);
-            wake_up();
-            convert($urandom_range(0, 1023), -1);
+        // Random comparator decisions
+        noisy = 1'b1;
+        repeat (20) convert(0);
+        noisy = 1'b0;
+
+        // en dropped at every cycle of a conversion, and during the wake count
+        for (int at = 0; at <= 19; at++) begin
+            drop_en(at);
+            dropped++;
+            convert($urandom_range(0, 1023));
         end
+        en = 1'b0;
+        cycles(2);
+        en = 1'b1;
+        cycles(4);
+        en = 1'b0;
+        cycles(1);
+        en = 1'b1;
+        wait_ready();
+
+        // rst_n low during a conversion
+        level = 700;
+        @(negedge clk) trig = 1'b1;
+        @(negedge clk) trig = 1'b0;
+        cycles(9);
+        #3 rst_n = 1'b0;
+        cycles(2);
+        rst_n = 1'b1;
+        wait_ready();
+
+        // Gain changed in idle and at every cycle of the window, counted from
+        // the cycle in which trig is raised
+        for (int at = -3; at <= 8; at++) begin
+            level = $urandom_range(0, 1023);
+            gain = 4'($urandom_range(0, 15));
+            cycles(4);
+            for (int step = -3; step <= 20; step++) begin
+                trig = step == 0;
+                if (step == at) gain = ~gain;
+                @(negedge clk);
+            end
+        end
+
+        // Gain and trig at random every cycle
+        level = 614;
+        repeat (300) begin
+            gain = 4'($urandom_range(0, 15));
+            trig = 1'($urandom_range(0, 7) == 0);
+            @(negedge clk);
+        end
+        trig = 1'b0;
+        cycles(20);
 
         // Trigger held high converts back to back
         level = 300;
-        @(negedge clk) trig = 1'b1;
-        repeat (60) begin
-            @(negedge clk);
-            if (valid) expect_bit("back to back", code == 10'd300, 1'b1, -3);
-        end
+        trig = 1'b1;
+        cycles(19 * 6);
         trig = 1'b0;
+        cycles(20);
 
+        // Trigger pulsed during a conversion is ignored
+        for (int at = 0; at <= 19; at++) begin
+            level = $urandom_range(0, 1023);
+            trig = 1'b1;
+            @(negedge clk) trig = 1'b0;
+            cycles(at);
+            trig = 1'b1;
+            @(negedge clk) trig = 1'b0;
+            cycles(40);
+        end
+
+        // Longest wake count of the channel
+        en = 1'b0;
+        wake = 6'd56;
+        cycles(2);
+        en = 1'b1;
+        wait_ready();
+        convert(99);
+
+        // No wake count
+        en = 1'b0;
+        wake = 6'd0;
+        cycles(2);
+        en = 1'b1;
+        wait_ready();
+        convert(800);
+
+        // The stimulus must have run
+        expect_equal("conversions", 10'(conversions > 120), 1'b1);
+        expect_equal("en drops", 10'(dropped), 10'd20);
+
+        $display("conversions = %0d", conversions);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
