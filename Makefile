@@ -12,9 +12,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup netlists rtl layout plots test check signoff convert overrange gain-change crossings clean
+.PHONY: all setup netlists rtl cells layout plots test check signoff convert overrange gain-change crossings clean
 
-all: netlists rtl layout
+all: netlists rtl cells layout
 
 # Python packages of the benches' scripts and tests
 setup:
@@ -66,6 +66,24 @@ rtl: build/rtl/pips_ctrl.vvp
 build/rtl/pips_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pips_ctrl_cosim $(RTL) $(COSIM)
+
+# ============================================================================
+#  Conversion control as kit cells
+# ============================================================================
+# Synthesized at tt by Yosys, with the ports of the d_cosim wrapper. A deck
+# includes the subcircuit, and signoff supplies the cells' kit SPICE.
+
+CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+cells: build/cells/pips_ctrl.spice
+
+build/cells/pips_ctrl.spice: $(RTL) flow/cells.tcl flow/cells_spice.py
+	mkdir -p build/cells
+	CELL_LIB=$(CELL_LIB) CELL_OUT=build/cells/pips_ctrl \
+	  yosys -q -l build/cells/pips_ctrl.log -c flow/cells.tcl
+	$(PYTHON) flow/cells_spice.py build/cells/pips_ctrl.json $(CELL_SPICE) pips_ctrl > $@.tmp
+	mv $@.tmp $@
 
 # ============================================================================
 #  Checks

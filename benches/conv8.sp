@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include benches/channel.spice
+.include design/pips_ctrl_cosim.spice
 
 * vref stays at its typical value: this row is the untrimmed function check
 .param vref_v = 0.712

@@ -6,8 +6,6 @@
 .include design/pips_adc.spice
 .include design/pipscint.spice
 
-.model pips_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pips_ctrl.vvp"]
-
 .param period = 31.25n
 
 * gmin 100 pS (default 1 pS) across the junctions: powered down at ss_hot the

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include benches/channel.spice
+.include design/pips_ctrl_cosim.spice
 
 .param vref_v = 0.712
 .param cdet   = 30p

@@ -8,6 +8,7 @@
 * and each later one 19 cycles on.
 
 .include benches/fixture.spice
+.include design/pips_ctrl_cosim.spice
 
 .param vref_v = 0.712
 .param cdet   = 30p

@@ -2,13 +2,9 @@
 *  pipscint.spice   readout channel top level
 * ----------------------------------------------------------------------------
 *
-* The deck that includes this file defines the d_cosim model pips_ctrl_vvp,
-* because its path to the compiled logic depends on the run folder.
-
-* One threshold: a band between in_low and in_high gives Icarus an X step, so a
-* clock edge would count twice (0 to X, then X to 1).
-.model pips_to_logic   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-.model pips_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+* The deck that includes this file also includes one view of pips_ctrl: the
+* RTL in d_cosim (design/pips_ctrl_cosim.spice) or the synthesized kit cells
+* (build/cells/pips_ctrl.spice).
 
 .subckt pipscint anode vref clk rst_n en trig g3 g2 g1 g0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready VDD VSS
@@ -31,17 +27,10 @@ xwake_tie  VSS VSS VDD VDD wake_hi wake_lo sky130_fd_sc_hd__conb_1
 * recharge: at gain code 15 and ss_cold the first conversion after en
 * returned read 2 LSB high with the anode switch, 1 LSB with 56 (wake_gain).
 
-abridge_in [clk_g rst_n en trig g3 g2 g1 g0 wake_hi wake_hi wake_hi wake_lo wake_lo wake_lo cmp]
-+ [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp] pips_to_logic
-
-actrl [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp]
-+ [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
-+  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready] pips_ctrl_vvp
-
-abridge_out [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
-+  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready]
-+ [q_rst q_hold q_track q_compare q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
-+  q_gc3 q_gc2 q_gc1 q_gc0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready] pips_from_logic
+xctrl clk_g rst_n en trig g3 g2 g1 g0 wake_hi wake_hi wake_hi wake_lo wake_lo wake_lo cmp
++ q_rst q_hold q_track q_compare q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
++ q_gc3 q_gc2 q_gc1 q_gc0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready
++ VDD VSS pips_ctrl
 
 * ============================================================================
 *  Logic outputs into the analog blocks

@@ -93,7 +93,9 @@ recorded in `doc/out_of_ci.rst`.
 | `make crossings`   | each block's shortest bench at four crossed corners (`benches/crossings.toml`) |
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (its `ivlng`
-libraries), xschem, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+libraries), xschem, Magic and Netgen, Yosys with its built-in `read_slang`,
+OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout,
+the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
 pytest and matplotlib (installed by `make setup`), and `signoff`, the sign-off
 tool that judges every figure against the locked limits. Only a verdict of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands
@@ -134,9 +136,17 @@ code must be stable two cycles before `trig`.
 
 `signoff/pending` lists every row that is not met, with its figure and reason,
 and every part of the specification not built yet: the Python model of errors
-and noise, the OpenROAD flow of the logic, the synthesized logic in the power
-and sleep benches, and the planted faults of the model and the logic.
-`make check` prints the list.
+and noise and its planted fault. `make check` prints the list.
+
+Every whole-channel deck runs the RTL of `pips_ctrl` in d_cosim. `make cells`
+writes the same block as sky130_fd_sc_hd cells (Yosys at tt), with the ports of
+the d_cosim wrapper, so a deck can include either view. The power and sleep
+decks do not use it yet, because the power deck with these cells converted
+fewer than four times (open item `synthesized_logic`). The synthesized netlist
+has no clock tree, so one and2_1 clock gate drives all 54 flip-flops. The
+command bench `flow` runs the stock OpenROAD flow on `pips_ctrl` and times the
+routed block at the slow (ss, 1.6 V, -40 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners with a 5 % derate.
 
 ## 5. Layout of the repository
 
@@ -144,6 +154,7 @@ and sleep benches, and the planted faults of the model and the logic.
 |-------------|-----------------------------------------------------------------------|
 | `design/`   | xschem leaf cells (the sources, edited in xschem) and the SPICE levels above them |
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
+| `flow/`     | the OpenROAD flow script of `pips_ctrl` with its SDC, and the synthesis of `pips_ctrl` into kit cells for the decks |
 | `layout/`   | one Magic Tcl script for each drawn cell, their drawing procedures, the plot script |
 | `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/`, `crossings.toml` |
 | `signoff/`  | `pipscint.toml` and `front_end.toml`, the locked limits, `pending`    |
