@@ -42,6 +42,11 @@ def report(parameters, vref):
     zero = int(channel.channel_code(parameters, 0.0, vref)[0])
     print(f"zero_code = {zero}")
 
+    # codes of the small-charge record, at the transistor runs' vref
+    for electrons in (0, 1, 2, 5):
+        code = channel.channel_code(parameters, electrons * channel.PHOTOELECTRON, blocks.CHANNEL_VREF)[0]
+        print(f"model_code_{electrons}pe = {code}")
+
 
 # ============================================================================
 #  Sign-off bench
