@@ -22,7 +22,7 @@ WINDOW  = 6 * PERIOD
 EDGE    = 0.3e-9
 
 FRONT_CHARGES = [0.16e-12, 0.32e-12, 0.8e-12, 1.6e-12, 4e-12, 8e-12, 12e-12, 16e-12]
-SUM_CHARGES   = [0.0, 0.34e-12, 0.67e-12, 1.0e-12]
+SUM_CHARGES   = [0.0, 0.25e-12, 0.5e-12, 0.75e-12, 1.0e-12]
 MIRROR_TEST   = 0.3e-3
 CHANNEL_CHARGE = 8e-12
 CHANNEL_VREF  = 0.712
@@ -206,10 +206,21 @@ def read_front_end(setting):
 # The integrator drives the converter as in the channel. Bench pulses stand in
 # for the front end at the summing node, and the control levels follow the
 # logic's cycle (release at 0, track at 4, sample at 6, reset at 7, hold and
-# track at 17). In the first cycle each bit in turn steps alone, one a cycle
-# from cycle 7, with the comparator not strobed.
+# track at 17).
+#
+# A last, longer cycle of 0.5 pC leaves the top plate 0.35 V below vhold, the
+# middle of its range in a conversion, and steps each bit up for one cycle
+# and down for the next while the comparator strobes as in a conversion,
+# from two cycles after the strobes begin. The
+# strobes matter: after its first decision the comparator's tail sits low, so
+# its input pair loads the top plate more than when idle, and the weights of
+# a static run read 0.8 % high at ff_hot. Each weight is top - vhold just
+# before the strobe with the bit up, less the mean of the same before and
+# after, so a leakage drift of the floating plate cancels.
 
-BACK_START = 0.3e-6
+BACK_START  = 0.3e-6
+BIT_CHARGE  = 0.5e-12
+BIT_CYCLE   = 33 * PERIOD
 
 
 def back_end(setting):
@@ -225,13 +236,12 @@ def back_end(setting):
         "rref        vref_source vref_board 10",
         "cref        vref_board 0 1n",
         "rref_bond   vref_board vref 2",
+        f"vclk        clk_source 0 pulse(0 {{vdd}} {BACK_START * 1e9:.3f}n 0.3n 0.3n {PERIOD / 2 * 1e9 - 0.3:.3f}n {PERIOD * 1e9:.3f}n)",
+        "xbclk       clk_source 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2",
         "xreference  VDD 0 en ib_fe ib_mir ib_ota ib_int pips_reference",
         "xintegrator VDD 0 sum out vhold vsum rst hold en ib_ota pips_integrator",
         "xadc        VDD 0 out vhold vref track compare clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc",
         "ccmp        cmp 0 5f",
-        "vclk        clk 0 0",
-        "vcompare    compare_l 0 0",
-        "xbcompare   compare_l 0 0 VDD VDD compare sky130_fd_sc_hd__buf_2",
         "cw_sum      sum 0 40f",
         "cw_out      out 0 60f",
         "cw_vhold    vhold 0 40f",
@@ -239,33 +249,39 @@ def back_end(setting):
     ]
 
     reset, hold, track, signal = [], [], [], [(0, 0)]
-    for index, charge in enumerate(SUM_CHARGES):
-        start = BACK_START + index * CYCLE
+    starts = [BACK_START + index * CYCLE for index in range(len(SUM_CHARGES) + 1)]
+    for start, charge, end in zip(starts, SUM_CHARGES + [BIT_CHARGE], [17] * len(SUM_CHARGES) + [31]):
         reset += [(start, 0), (start + 7 * PERIOD, 1)]
-        hold += [(start, 0), (start + 17 * PERIOD, 1)]
-        track += [(start, 0), (start + 4 * PERIOD, 1), (start + 6 * PERIOD, 0), (start + 17 * PERIOD, 1)]
+        hold += [(start, 0), (start + end * PERIOD, 1)]
+        track += [(start, 0), (start + 4 * PERIOD, 1), (start + 6 * PERIOD, 0), (start + end * PERIOD, 1)]
         signal += pulse(start + 10e-9, charge) if charge > 0 else []
-    for name, changes in (("rst", reset), ("hold", hold), ("track", track)):
-        lines += [f"v{name}  {name}_l 0 {logic_wave(changes, 1)}",
+    bits_start = starts[-1]
+    compare = [(bits_start + 7 * PERIOD, 1), (bits_start + 30 * PERIOD, 0)]
+    for name, changes, initial in (("rst", reset, 1), ("hold", hold, 1), ("track", track, 1), ("compare", compare, 0)):
+        lines += [f"v{name}  {name}_l 0 {logic_wave(changes, initial)}",
                   f"xb{name} {name}_l 0 0 VDD VDD {name} sky130_fd_sc_hd__buf_2"]
+
+    def up(bit):
+        return bits_start + (9 + 2 * (BITS - 1 - bit)) * PERIOD
+
     for bit in range(BITS):
-        step = BACK_START + (7 + BITS - 1 - bit) * PERIOD
-        lines += [f"vd{bit}  d{bit}_l 0 {logic_wave([(step, 1), (step + PERIOD, 0)], 0)}",
+        lines += [f"vd{bit}  d{bit}_l 0 {logic_wave([(up(bit), 1), (up(bit) + PERIOD, 0)], 0)}",
                   f"xbd{bit} d{bit}_l 0 0 VDD VDD d{bit} sky130_fd_sc_hd__buf_2"]
     lines.append(f"isignal 0 sum {pwl(signal)}")
 
-    stop = BACK_START + len(SUM_CHARGES) * CYCLE
+    stop = bits_start + BIT_CYCLE
     lines += [".control", "save v(xadc.top) v(vhold)", f"tran 0.1n {stop * 1e9:.1f}n 0 0.5n",
               "let difference = v(xadc.top) - v(vhold)"]
-    for index in range(len(SUM_CHARGES)):
-        at = BACK_START + index * CYCLE + 7 * PERIOD - 1e-9
-        lines += [f"meas tran sampled{index} find difference at={at * 1e9:.3f}n"]
-    lines.append(f"meas tran base find v(xadc.top) at={(BACK_START + 7 * PERIOD - 1e-9) * 1e9:.3f}n")
+    for index, start in enumerate(starts[:-1]):
+        lines += [f"meas tran sampled{index} find difference at={(start + 7 * PERIOD - 1e-9) * 1e9:.3f}n",
+                  f'echo "sampled{index}_v = $&sampled{index}"']
+
+    # top - vhold just before the strobe: before, with and after each bit
     for bit in range(BITS):
-        at = BACK_START + (8 + BITS - 1 - bit) * PERIOD - 1e-9
-        lines += [f"meas tran top{bit} find v(xadc.top) at={at * 1e9:.3f}n", f"let weight{bit} = top{bit} - base",
-                  f'echo "weight{bit} = $&weight{bit}"']
-    lines += [f'echo "sampled{index}_v = $&sampled{index}"' for index in range(len(SUM_CHARGES))]
+        for name, shift in (("before", -1), ("with", 0), ("after", 1)):
+            at = up(bit) + shift * PERIOD + PERIOD / 2 - 1e-9
+            lines.append(f"meas tran {name}{bit} find difference at={at * 1e9:.3f}n")
+        lines += [f"let weight{bit} = with{bit} - (before{bit} + after{bit}) / 2", f'echo "weight{bit} = $&weight{bit}"']
     lines.append(".endc")
     return lines
 
