@@ -210,13 +210,12 @@ def read_front_end(setting):
 #
 # A last, longer cycle of 0.5 pC leaves the top plate 0.35 V below vhold, the
 # middle of its range in a conversion, and steps each bit up for one cycle
-# and down for the next while the comparator strobes as in a conversion,
-# from two cycles after the strobes begin. The
-# strobes matter: after its first decision the comparator's tail sits low, so
-# its input pair loads the top plate more than when idle, and the weights of
-# a static run read 0.8 % high at ff_hot. Each weight is top - vhold just
-# before the strobe with the bit up, less the mean of the same before and
-# after, so a leakage drift of the floating plate cancels.
+# and down for the next, with the comparator idle. Each weight is top - vhold
+# with the bit up less the mean of the same before and after, because the
+# floating plate drifts by leakage (4 uV a cycle at ff_hot), which read as
+# +2.5 % on bit 1 when every bit was taken against one early baseline.
+# Strobing the comparator during the steps was tried and left out: its
+# decisions moved the baseline by up to 0.1 mV from cycle to cycle.
 
 BACK_START  = 0.3e-6
 BIT_CHARGE  = 0.5e-12
@@ -236,12 +235,13 @@ def back_end(setting):
         "rref        vref_source vref_board 10",
         "cref        vref_board 0 1n",
         "rref_bond   vref_board vref 2",
-        f"vclk        clk_source 0 pulse(0 {{vdd}} {BACK_START * 1e9:.3f}n 0.3n 0.3n {PERIOD / 2 * 1e9 - 0.3:.3f}n {PERIOD * 1e9:.3f}n)",
-        "xbclk       clk_source 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2",
         "xreference  VDD 0 en ib_fe ib_mir ib_ota ib_int pips_reference",
         "xintegrator VDD 0 sum out vhold vsum rst hold en ib_ota pips_integrator",
         "xadc        VDD 0 out vhold vref track compare clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc",
         "ccmp        cmp 0 5f",
+        "vclk        clk 0 0",
+        "vcompare    compare_l 0 0",
+        "xbcompare   compare_l 0 0 VDD VDD compare sky130_fd_sc_hd__buf_2",
         "cw_sum      sum 0 40f",
         "cw_out      out 0 60f",
         "cw_vhold    vhold 0 40f",
@@ -256,8 +256,7 @@ def back_end(setting):
         track += [(start, 0), (start + 4 * PERIOD, 1), (start + 6 * PERIOD, 0), (start + end * PERIOD, 1)]
         signal += pulse(start + 10e-9, charge) if charge > 0 else []
     bits_start = starts[-1]
-    compare = [(bits_start + 7 * PERIOD, 1), (bits_start + 30 * PERIOD, 0)]
-    for name, changes, initial in (("rst", reset, 1), ("hold", hold, 1), ("track", track, 1), ("compare", compare, 0)):
+    for name, changes, initial in (("rst", reset, 1), ("hold", hold, 1), ("track", track, 1)):
         lines += [f"v{name}  {name}_l 0 {logic_wave(changes, initial)}",
                   f"xb{name} {name}_l 0 0 VDD VDD {name} sky130_fd_sc_hd__buf_2"]
 
@@ -276,7 +275,7 @@ def back_end(setting):
         lines += [f"meas tran sampled{index} find difference at={(start + 7 * PERIOD - 1e-9) * 1e9:.3f}n",
                   f'echo "sampled{index}_v = $&sampled{index}"']
 
-    # top - vhold just before the strobe: before, with and after each bit
+    # top - vhold before, with and after each bit
     for bit in range(BITS):
         for name, shift in (("before", -1), ("with", 0), ("after", 1)):
             at = up(bit) + shift * PERIOD + PERIOD / 2 - 1e-9

@@ -11,14 +11,14 @@ import numpy as np
 from . import blocks, channel
 from .channel import ModelError
 
-# Mismatch of the units that the corner runs draw no sample of, as sigma.
-# The mirror unit's comes from the 30-sample gain_codes record (unity gain
-# 0.69 % over 6 output and 96 input units), the idle current's and the
-# comparator's split the 30-sample pedestal record (3.0 LSB) as the pedestal
-# budget does (I_B - I_P 2.0 LSB, comparator 2.0 LSB).
+# Mismatch of what the corner runs draw no sample of, as sigma, from the
+# project's own mismatch records: the mirror unit from the 30-sample gain-step
+# run (unity gain 0.69 % over 6 output and 96 input units), the idle current
+# from the 30-sample front-end pedestal run (18.6 nA, I_B against I_P and the
+# cancel sink) and the comparator from its 20-sample offset run (1.05 mV).
 MIRROR_UNIT_SIGMA = 0.0069 / np.sqrt(1 / 6 + 1 / 96)
-IDLE_SIGMA_LSB    = 2.0
-OFFSET_SIGMA_LSB  = 2.0
+IDLE_SIGMA        = 18.6e-9
+OFFSET_SIGMA      = 1.05e-3
 
 
 def cpu_seconds():
@@ -96,13 +96,11 @@ def mismatch(setting, samples, seed):
     parameters = blocks.parameters(setting, with_noise=False)
     vref = channel.trim_vref(parameters)
     report(parameters, vref)
-    lsb = parameters.weights[1] / 2 * vref / parameters.vref_run
-    idle_sigma = IDLE_SIGMA_LSB * lsb * 1.5e-12 / parameters.window
     generator = np.random.default_rng(seed)
     pedestals, gains = [], []
     for _ in range(samples):
         sample, weights, offset = channel.mismatch_sample(parameters, vref, generator, MIRROR_UNIT_SIGMA,
-                                                          idle_sigma, OFFSET_SIGMA_LSB * lsb)
+                                                          IDLE_SIGMA, OFFSET_SIGMA)
         zero = channel.channel_code(sample, 0.0, vref, weights=weights, offset=offset)[0]
         full = channel.channel_code(sample, 12e-12, vref, weights=weights, offset=offset)[0]
         pedestals.append(zero)
