@@ -172,3 +172,14 @@ Mismatch is not simulated at the corners. The mismatch run of the model
 the mirror unit (1.64 %, from the unity-gain spread of 0.69 % in the
 30-sample gain-step run), the idle current (18.6 nA, 30-sample front-end
 pedestal run) and the comparator offset (1.05 mV, its 20-sample run).
+
+5. Planted fault
+================
+
+The fault ``tests/faults/dac_bit7_long.patch`` draws the 64 unit capacitors
+of DAC bit 7 at 2 x 2.2 um. It is a [[fault]] of ``signoff/pipscint.toml``
+that must fail the inl row. Applied to a copy of commit ba28525 and run with
+``signoff sim signoff/pipscint.toml model --corner tt``, it gave inl_lsb of
+8.30 (1.26 without it) and agree_lsb of 1 (model 519, transistors 518), so
+the model follows the faulty DAC as the transistors do. It was not run at the
+other corners, where the row already fails at ss_cold, ss_hot and ff_hot.

@@ -91,6 +91,9 @@ recorded in `doc/out_of_ci.rst`.
 | `make overrange`   | 3 and 10 times full scale, each followed by 8 pC (`CORNER=tt` by default) |
 | `make gain-change` | the first conversion after a gain change, against the next            |
 | `make crossings`   | each block's shortest bench at four crossed corners (`benches/crossings.toml`) |
+| `make model-codes` | the model's INL for every gain code over 1 to 100 p.e. (`CORNER=tt` by default) |
+| `make model-mismatch` | 300 mismatch draws of the model: pedestal and gain spread            |
+| `make small-charges` | the whole channel at 0, 1, 2 and 5 p.e., then the model's codes of the same charges |
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (its `ivlng`
 libraries), xschem, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
@@ -133,9 +136,10 @@ code must be stable two cycles before `trig`.
 ## 4. Open items
 
 `signoff/pending` lists every row that is not met, with its figure and reason,
-and every part of the specification not built yet: the Python model of errors
-and noise, the OpenROAD flow of the logic, the synthesized logic in the power
-and sleep benches, and the planted faults of the model and the logic.
+and every part of the specification not built yet: the OpenROAD flow of the
+logic, the synthesized logic in the power and sleep benches, and the planted
+fault of the logic. The Python model of errors and noise is described in
+`doc/model.rst`.
 `make check` prints the list.
 
 ## 5. Layout of the repository
@@ -145,6 +149,7 @@ and sleep benches, and the planted faults of the model and the logic.
 | `design/`   | xschem leaf cells (the sources, edited in xschem) and the SPICE levels above them |
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
 | `layout/`   | one Magic Tcl script for each drawn cell, their drawing procedures, the plot script |
+| `model/`    | the Python model of errors and noise and its block runs (`python3 -m model.run`) |
 | `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/`, `crossings.toml` |
 | `signoff/`  | `pipscint.toml` and `front_end.toml`, the locked limits, `pending`    |
 | `doc/`      | `design_review.rst`, `failures/`, records and the layout plots        |
