@@ -16,18 +16,17 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import noise_charge  # noqa: E402
 
-PERIOD  = 31.25e-9
-CYCLE   = 20 * PERIOD
-WINDOW  = 6 * PERIOD
-EDGE    = 0.3e-9
+PERIOD         = 31.25e-9
+CYCLE          = 20 * PERIOD
+WINDOW         = 6 * PERIOD
+EDGE           = 0.3e-9
 
-FRONT_CHARGES = [0.16e-12, 0.32e-12, 0.8e-12, 1.6e-12, 4e-12, 8e-12, 12e-12, 16e-12]
-SUM_CHARGES   = [0.0, 0.25e-12, 0.5e-12, 0.75e-12, 1.0e-12]
-MIRROR_TEST   = 0.3e-3
+FRONT_CHARGES  = [0.16e-12, 0.32e-12, 0.8e-12, 1.6e-12, 4e-12, 8e-12, 12e-12, 16e-12]
+SUM_CHARGES    = [0.0, 0.25e-12, 0.5e-12, 0.75e-12, 1.0e-12]
+MIRROR_TEST    = 0.3e-3
 CHANNEL_CHARGE = 8e-12
-CHANNEL_VREF  = 0.712
+CHANNEL_VREF   = 0.712
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such vector|failed!|unable to open|undefined parameter|unknown subckt", re.I | re.M)
 
