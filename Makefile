@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup netlists rtl cells layout plots test check signoff convert overrange gain-change crossings \
+.PHONY: all setup netlists rtl cells layout plots curves test check signoff convert overrange gain-change crossings \
         model-codes model-mismatch small-charges clean
 
 all: netlists rtl cells layout
@@ -57,6 +57,10 @@ plots: doc/pips_conveyor_layout.png doc/pips_gain_mirror_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Curves for the datasheet, from the spec folder of the last signoff run
+curves:
+	$(PYTHON) doc/plot_curves.py build/signoff/pipscint/spec doc
 
 # ============================================================================
 #  Conversion control for d_cosim
