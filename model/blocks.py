@@ -483,17 +483,19 @@ def channel(setting):
     with open(os.path.join(ROOT, "benches", "channel.spice")) as handle:
         fixture_line = ".include benches/fixture.spice"
         text = handle.read()
-    if fixture_line not in text or "$ROOT/build/rtl/pips_ctrl.vvp" not in fixture:
-        raise ModelError("benches/channel.spice or benches/fixture.spice changed its includes")
+    with open(os.path.join(ROOT, "design", "pips_ctrl_cosim.spice")) as handle:
+        cosim = handle.read()
+    if fixture_line not in text or "$ROOT/build/rtl/pips_ctrl.vvp" not in cosim:
+        raise ModelError("benches/channel.spice or design/pips_ctrl_cosim.spice changed its includes")
 
     # ngspice lowers the case of sim_args, so the logic is linked into the run folder.
     logic = os.path.join(setting.folder, "pips_ctrl.vvp")
     if os.path.lexists(logic):
         os.remove(logic)
     os.symlink(os.path.join(ROOT, "build", "rtl", "pips_ctrl.vvp"), logic)
-    fixture = fixture.replace("$ROOT/build/rtl/pips_ctrl.vvp", "./pips_ctrl.vvp")
+    cosim = cosim.replace("$ROOT/build/rtl/pips_ctrl.vvp", "./pips_ctrl.vvp")
     fixture = fixture.replace(".include design/", f".include {ROOT}/design/")
-    text = text.replace(fixture_line, fixture)
+    text = text.replace(fixture_line, fixture) + "\n" + cosim
 
     first = 10e-9 + 60 * PERIOD
     lines = setting.top("model channel: one 8 pC conversion at unity gain") + text.split("\n")
