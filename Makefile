@@ -12,8 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := rtl/pips_ctrl.sv
 COSIM    := rtl/pips_ctrl_cosim.sv
 
-.PHONY: all setup netlists rtl cells layout plots curves test check signoff convert overrange gain-change crossings \
-        model-codes model-mismatch small-charges clean
+.PHONY: all setup netlists rtl cells layout plots curves test check signoff convert overrange gain-change crossings clean
 
 all: netlists rtl cells layout
 
@@ -132,18 +131,6 @@ crossings: setup all
 	  for bench in conv_zin conv_loop; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --at cdet=10p,50p || status=1; done; \
 	done; exit $$status
-
-# The model: every gain code over 1 to 100 p.e., and 300 mismatch draws
-model-codes: setup all
-	signoff sim signoff/pipscint.toml model_codes --corner $(CORNER)
-
-model-mismatch: setup all
-	signoff sim signoff/pipscint.toml model_mismatch --corner $(CORNER)
-
-# Whole channel at 0, 1, 2 and 5 p.e. beside the model's codes of the same charges
-small-charges: setup all
-	signoff sim signoff/pipscint.toml small_charges --corner $(CORNER)
-	signoff sim signoff/pipscint.toml model_codes --corner $(CORNER)
 
 clean:
 	rm -rf build spec

@@ -178,141 +178,3 @@ adjacent codes as a share of the ideal step, 1/6 of the unity gain.
 Every sample is monotonic: the smallest step of any sample is 0.86 of the
 ideal one, against the gain_monotonic row's 0.001. The unity gain spreads by
 0.69 % (sigma), which the trim takes out.
-
-5. The model at small charges
-=============================
-
-``make small-charges`` converts 0, 1, 2 and 5 p.e. (0, 0.16, 0.32 and 0.8 pC
-in 5 ns) on the whole channel at unity gain, in one run of
-``benches/small_charges.sp`` with vref at 0.712 V, and then runs
-``model_codes``, which prints the model's codes of the same charges at the
-same vref. Both were run at tt on commit d41c26f, the channel with the
-conveyor and gain mirror extracted from their layouts and every other block
-on its schematic. The codes are given below, with each code above the
-zero-charge code, and the codes that the channel's own 8 pC scale would give
-(486 codes above zero for 8 pC in the model bench's transistor run at tt).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Charge
-     - Transistors
-     - Model
-     - Transistors above zero
-     - Model above zero
-     - At the 8 pC gain
-   * - 0
-     - 26
-     - 25
-     - 0
-     - 0
-     - 0
-   * - 1 p.e.
-     - 36
-     - 34
-     - 10
-     - 9
-     - 9.7
-   * - 2 p.e.
-     - 45
-     - 43
-     - 19
-     - 18
-     - 19.4
-   * - 5 p.e.
-     - 72
-     - 71
-     - 46
-     - 46
-     - 48.6
-
-At 5 p.e. both the transistors and the model read 2.6 codes below the 8 pC
-scale, so the loss that the model takes from the front end's charge gain at
-small charges is seen on the whole channel too. At 1 and 2 p.e. the model
-expects a loss of 1.5 and 2.1 codes, and the transistors read 10 and 19
-codes above zero against the model's 9 and 18. A difference of two codes
-carries up to one code of quantization, so these two points neither confirm
-nor rule out that part of the loss. The model reads one or two codes below
-the channel at every charge here.
-
-6. Gain codes with the model
-============================
-
-``make model-codes`` runs the model's block runs at tt (``model_codes``,
-commit d41c26f) and takes the trimmed INL of every gain code over 0.16 to
-16 pC, with vref trimmed at code 0 (0.7122 V). Charges that clip at code
-1023 are left out, so the range ends lower as the gain rises. The front end's
-loss at small charges is taken from code 0 at every code.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gain code
-     - INL (LSB)
-     - Last charge below code 1023 (pC)
-   * - 0
-     - 1.26
-     - 16.0
-   * - 1
-     - 1.30
-     - 13.9
-   * - 2
-     - 1.66
-     - 12.1
-   * - 3
-     - 2.21
-     - 10.6
-   * - 4
-     - 2.74
-     - 9.48
-   * - 6
-     - 3.59
-     - 7.76
-   * - 9
-     - 4.76
-     - 6.04
-   * - 12
-     - 5.72
-     - 4.90
-   * - 15
-     - 6.35
-     - 4.08
-
-Codes 5, 7, 8, 10, 11, 13 and 14 lie between their neighbours in the table
-(3.19, 3.92, 4.33, 5.16, 5.54, 6.06 and 6.22 LSB). Only codes 0 and 1 meet
-1.5 LSB. The charge lost at small charges is multiplied by the gain, and at
-high codes the range that does not clip lies mostly below 4 pC, where the
-loss bends the transfer. The run was made at tt only.
-
-7. Mismatch of the model
-========================
-
-``make model-mismatch`` runs the model's block runs at tt
-(``model_mismatch``, commit d41c26f) and draws 300 mismatch samples of the
-model at unity gain with vref trimmed at 0.7122 V. The DAC units, the mirror
-units, the idle current and the comparator offset are drawn with the sigmas
-given in the model's description, so the spread below follows from those
-inputs rather than from a simulation of each sample. The gain is the code of
-12 pC above the zero-charge code, against the nominal model's.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (300 samples)
-     - Value
-   * - pedestal mean
-     - 25.5 LSB
-   * - pedestal sigma
-     - 3.88 LSB
-   * - lowest pedestal
-     - 17
-   * - gain sigma
-     - 0.72 %
-   * - gain range
-     - 0.978 to 1.019
-
-The pedestal sigma is under the specification's 5 LSB and above the
-whole-channel figure of 3.03 LSB (``pedestal``, 30 samples on transistors),
-because the idle-current sigma taken here comes from the front end's own
-30-sample run. The lowest pedestal, 17, keeps the first photoelectron above
-code 0.

@@ -90,9 +90,6 @@ recorded in `doc/out_of_ci.rst`.
 | `make overrange`   | 3 and 10 times full scale, each followed by 8 pC (`CORNER=tt` by default) |
 | `make gain-change` | the first conversion after a gain change, against the next            |
 | `make crossings`   | each block's shortest bench at four crossed corners (`benches/crossings.toml`) |
-| `make model-codes` | the model's INL for every gain code over 1 to 100 p.e. (`CORNER=tt` by default) |
-| `make model-mismatch` | 300 mismatch draws of the model: pedestal and gain spread            |
-| `make small-charges` | the whole channel at 0, 1, 2 and 5 p.e., then the model's codes of the same charges |
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (its `ivlng`
 libraries), xschem, Magic and Netgen, Yosys with its built-in `read_slang`,
@@ -137,10 +134,9 @@ code must be stable two cycles before `trig`.
 ## 4. Open items
 
 `signoff/pending` lists every row that is not met, with its figure and reason,
-and every part of the specification not built yet: the model's INL and its
-agreement with the transistors, which miss at some corners, and the
-synthesized logic in the power and sleep decks. The Python model of errors and
-noise is described in `doc/model.rst`. `make check` prints the list.
+and every part of the specification not built yet: the Python model of errors
+and noise and its planted fault, and the synthesized logic in the power and
+sleep decks. `make check` prints the list.
 
 Every whole-channel deck runs the RTL of `pips_ctrl` in d_cosim. `make cells`
 writes the same block as sky130_fd_sc_hd cells (Yosys at tt), with the ports of
@@ -160,7 +156,6 @@ Liberty corners with a 5 % derate.
 | `rtl/`      | `pips_ctrl` and its d_cosim wrapper                                   |
 | `flow/`     | the OpenROAD flow script of `pips_ctrl` with its SDC, and the synthesis of `pips_ctrl` into kit cells for the decks |
 | `layout/`   | one Magic Tcl script for each drawn cell, their drawing procedures, the plot script |
-| `model/`    | the Python model of errors and noise and its block runs (`python3 -m model.run`) |
 | `benches/`  | ngspice decks named after the benches of `signoff/pipscint.toml`, their post scripts, `logic/`, `crossings.toml` |
 | `signoff/`  | `pipscint.toml` and `front_end.toml`, the locked limits, `pending`    |
 | `doc/`      | `design_review.rst`, `failures/`, records and the layout plots        |
