@@ -28,8 +28,8 @@ ngspice through d_cosim.
 ## 1. Results
 
 The table below is copied from `spec/table.md` of `signoff run
-signoff/pipscint.toml` in a clean-clone CI run of commit 7c4a3d7 (2026-12-24,
-signoff 1.6c), whose design files are those of this landing. The conveyor and the gain mirror are simulated from their extracted
+signoff/pipscint.toml` in a clean-clone CI run of commit f7e2cd6 (2026-12-24,
+signoff 1.6c). The conveyor and the gain mirror are simulated from their extracted
 layout (Magic, capacitance only) and every other block from its schematic, at
 the corners of the locked limits. The whole-channel rows run every analog block
 on transistors with the logic in d_cosim. The drawn front end's own
@@ -61,9 +61,9 @@ yet met are on the pending list (section 4).
 | model against transistors on the 8 pC code | at most 2 |  | LSB |  |  |  | not measured |
 | self-checking logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 12.688 | ns | tt | 12.688 | 12.688 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0939 | ns | tt | 0.0939 | 0.0939 | met |
 | zero-charge code, untrimmed, at least three pedestal sigmas (3 x 5 LSB) above code 0, so the first photoelectron is not lost | at least 15 | 16 | code | ss_cold | 16 | 44 | met on the schematic |
 | charge gain of conveyor and gain mirror at 16 pC in 5 ns, unity code, before trim, against 1/16 | at least -3, at most 3 | -1.766 | % | ss_hot cdet=10p | -1.766 | -0.33785 | met on the schematic |
 | phase margin of the loop that holds x at the summing-node level, at mirror currents of 4 uA, 0.3 mA and 3 mA | at least 50 | 92.265 | deg | ss_hot | 92.265 | 107.68 | met on the schematic |
