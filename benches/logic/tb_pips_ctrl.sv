@@ -167,6 +167,14 @@ module tb_pips_ctrl;
     endtask
 
     // A trigger, then en low at the given cycle of the conversion and back
+    task automatic rewake(input logic [5:0] count);
+        en = 1'b0;
+        wake = count;
+        cycles(2);
+        en = 1'b1;
+        wait_ready();
+    endtask
+
     task automatic drop_en(input int at);
         level = $urandom_range(0, 1023);
         @(negedge clk) trig = 1'b1;
@@ -276,20 +284,10 @@ module tb_pips_ctrl;
             cycles(40);
         end
 
-        // Longest wake count of the channel
-        en = 1'b0;
-        wake = 6'd56;
-        cycles(2);
-        en = 1'b1;
-        wait_ready();
+        // Longest wake count of the channel, then none
+        rewake(6'd56);
         convert(99);
-
-        // No wake count
-        en = 1'b0;
-        wake = 6'd0;
-        cycles(2);
-        en = 1'b1;
-        wait_ready();
+        rewake(6'd0);
         convert(800);
 
         // The stimulus must have run
