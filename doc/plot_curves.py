@@ -86,12 +86,12 @@ def wake(spec, out):
             path = os.path.join(spec, bench, corner, "run.log")
             values = figures(path)
             reads = read_codes(path)
-            settled, first, back = need(values, ["code_settled", "code_first", "code_back"], path)
-            settled_idle, = need(values, ["code_settled_after_idle"], path)
+            settled, settled_idle = need(values, ["code_settled", "code_settled_after_idle"], path)
             if len(reads) < 4:
                 raise ValueError(f"{path}: fewer than four woken codes")
             errors = [reads[0] - settled_idle] + [code - settled for code in reads[1:4]]
-            ends = [(59 + 19 * k + 17) * PERIOD_US for k in range(4)]
+            first = first_window(os.path.join(spec, bench, corner, "run.sp"))
+            ends = [(first + 19 * k + 17) * PERIOD_US for k in range(4)]
             axis.plot(ends, errors, "o-", label=corner)
         axis.axhspan(-1, 1, color="0.9")
         axis.axvline(3.0, color="C3", linewidth=0.8)
@@ -103,6 +103,15 @@ def wake(spec, out):
     figure.tight_layout()
     figure.savefig(os.path.join(out, "curve_wake.png"), dpi=100)
     plt.close(figure)
+
+
+def first_window(deck):
+    """Edge of the first woken window, as the run deck sets it."""
+    with open(deck) as handle:
+        match = re.search(r"^\.param\s+edge_one\s*=\s*(\d+)", handle.read(), re.M)
+    if not match:
+        raise ValueError(f"{deck}: no edge_one")
+    return int(match.group(1))
 
 
 def read_codes(path):
