@@ -10,6 +10,33 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready VDD VSS
 
 * ============================================================================
+*  Front end and reference
+* ============================================================================
+
+xreference  VDD VSS en_a ib_fe ib_mir ib_ota ib_int pips_reference
+xconveyor   VDD VSS anode x sum en_a ib_fe pips_conveyor
+xmirror     VDD VSS x sum vsum gc3 gc2 gc1 gc0 en_a ib_mir pips_gain_mirror
+
+* ============================================================================
+*  Back end
+* ============================================================================
+
+xback_end clk rst_n en trig g3 g2 g1 g0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ valid ready sum vsum vref ib_ota en_a gc3 gc2 gc1 gc0 VDD VSS pips_back_end
+
+* Wire-load estimate
+cw_x     x     VSS 60f
+
+.ends pipscint
+
+* ----------------------------------------------------------------------------
+* The back end (control, its buffers, integrator and converter) is a
+* subcircuit of its own, so a bench can drive sum without the front end.
+
+.subckt pips_back_end clk rst_n en trig g3 g2 g1 g0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ valid ready sum vsum vref ib_ota en_a gc3 gc2 gc1 gc0 VDD VSS
+
+* ============================================================================
 *  Enable, clock gate and wake count
 * ============================================================================
 * One static gate stops the clock powered down, so no flop sits on the free clock.
@@ -59,17 +86,13 @@ xb_gc0     q_gc0     VSS VSS VDD VDD gc0     sky130_fd_sc_hd__buf_2
 *  Analog blocks
 * ============================================================================
 
-xreference  VDD VSS en_a ib_fe ib_mir ib_ota ib_int pips_reference
-xconveyor   VDD VSS anode x sum en_a ib_fe pips_conveyor
-xmirror     VDD VSS x sum vsum gc3 gc2 gc1 gc0 en_a ib_mir pips_gain_mirror
 xintegrator VDD VSS sum out vhold vsum int_rst hold en_a ib_ota pips_integrator
 xadc        VDD VSS out vhold vref track compare clk_a d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
 
 * Wire-load estimates
-cw_x     x     VSS 60f
 cw_sum   sum   VSS 40f
 cw_out   out   VSS 60f
 cw_vhold vhold VSS 40f
 cw_vsum  vsum  VSS 40f
 
-.ends pipscint
+.ends pips_back_end
