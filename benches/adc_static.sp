@@ -79,9 +79,9 @@ actrl   [clk_d rst_n_d en_d trig_d g3_d g2_d g1_d g0_d w5_d w4_d w3_d w2_d w1_d 
 +       [int_rst_d hold_d track_d compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +        gc3_d gc2_d gc1_d gc0_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d ready_d]
 +       pips_ctrl_vvp
-afrom   [hold_d track_d compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
+afrom   [int_rst_d hold_d track_d compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +        q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d]
-+       [hold track_l compare_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l
++       [int_rst hold track_l compare_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l
 +        q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid] from_logic
 
 * logic levels to the converter through kit buffers
@@ -102,7 +102,7 @@ xbd0    d0_l      0 0 vdd vdd d0      sky130_fd_sc_hd__buf_2
 *  Converter
 * ============================================================================
 
-xdut    vdd 0 in vhold vref track compare clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
+xdut    vdd 0 in vhold vref track int_rst hold en compare clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
 ccmp    cmp 0 5f                 $ flop input of the logic
 
 * ============================================================================

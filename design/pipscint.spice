@@ -87,7 +87,7 @@ xb_gc0     q_gc0     VSS VSS VDD VDD gc0     sky130_fd_sc_hd__buf_2
 * ============================================================================
 
 xintegrator VDD VSS sum out vhold vsum int_rst hold en_a ib_ota pips_integrator
-xadc        VDD VSS out vhold vref track compare clk_a d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
+xadc        VDD VSS out vhold vref track int_rst hold en_a compare clk_a d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp pips_adc
 
 * Wire-load estimates
 cw_sum   sum   VSS 40f
