@@ -11,7 +11,7 @@ xdac     VDD VSS in top sample d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref pips_dac
 *  Sampling window and rest level
 * ============================================================================
 * The top plates follow in only while track is high inside the window
-* (cycles 4 and 5), and rest at 4/9 VDD while hold is high. Tracking in
+* (cycles 4 and 5), and rest at 5/9 VDD while hold is high. Tracking in
 * reset, they were reconnected to in at the end of each conversion with the
 * last sample on them, and the integrator's reset loop was still recovering
 * from that charge at the next window three cycles later (back_end_history).
@@ -41,9 +41,9 @@ xhdr_r   top_r en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6
 xrr1     top_r  r1     VSS sky130_fd_pr__res_high_po W=0.69 L=7
 xrr2     r1     r2     VSS sky130_fd_pr__res_high_po W=0.69 L=7
 xrr3     r2     r3     VSS sky130_fd_pr__res_high_po W=0.69 L=7
-xrr4     r3     r4     VSS sky130_fd_pr__res_high_po W=0.69 L=7
-xrr5     r4     rest   VSS sky130_fd_pr__res_high_po W=0.69 L=7
-xrr6     rest   r6     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrr4     r3     rest   VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrr5     rest   r5     VSS sky130_fd_pr__res_high_po W=0.69 L=7
+xrr6     r5     r6     VSS sky130_fd_pr__res_high_po W=0.69 L=7
 xrr7     r6     r7     VSS sky130_fd_pr__res_high_po W=0.69 L=7
 xrr8     r7     r8     VSS sky130_fd_pr__res_high_po W=0.69 L=7
 xrr9     r8     VSS    VSS sky130_fd_pr__res_high_po W=0.69 L=7

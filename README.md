@@ -124,12 +124,12 @@ code must be stable two cycles before `trig`.
 
 | cycles | integrator                 | DAC and comparator                                   |
 |--------|----------------------------|------------------------------------------------------|
-| idle   | reset, start level tracked | top plates at 4/9 VDD, bottom plates at VSS          |
+| idle   | reset, start level tracked | top plates at 5/9 VDD, bottom plates at VSS          |
 | 0-3    | integrating                | top plates disconnected                              |
 | 4-5    | integrating                | top plates track the integrator output               |
 | 6      | held                       | top plates sampled                                   |
 | 7-16   | reset                      | one bit a cycle, MSB first                           |
-| 17     | reset                      | code registered, `valid` high, top plates to 4/9 VDD |
+| 17     | reset                      | code registered, `valid` high, top plates to 5/9 VDD |
 
 ## 4. Open items
 

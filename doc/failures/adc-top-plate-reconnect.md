@@ -31,11 +31,27 @@ window they kept the last sample until cycle 4, and the kick into the
 integrating loop there moved the result by about 1.5 mV per volt of kick
 (1.2 mV at ss_cold after idle, where the operating point leaves the plates
 at 0 V), mostly through the comparator's input pair onto vhold. So the top
-plates also rest at 4/9 VDD, through an LVT switch closed while hold is
+plates also rest at 5/9 VDD, through an LVT switch closed while hold is
 high, from a divider of their own (nine 3.35 kohm res_high_po units with a
 header, 60 uA). Within the three cycles before the next window the plates
 settle to 7 % of their last sample's distance from the rest level.
 
-With both changes `back_end_history` reads 0 LSB for every figure at tt and
-ss_cold, and the integrator output at E6 agrees within 0.2 mV across the
-histories.
+With both changes and a rest level of 4/9 VDD, `back_end_history` read 0 LSB
+for every figure at tt and ss_cold (commit 30a5806), and the integrator
+output at E6 agreed within 0.2 mV across the histories. conv6 at tt then
+read 2.10 LSB against its limit of 2 (1.50 LSB on the first design). Its
+codes rose by up to 4 at 12.8 and 16 pC, which no longer follow a larger
+charge that pulled them down, while 3.2 pC stayed 2 LSB below the line, as
+small charges do through the front end's tail. The rest level moves the
+codes by about one, so three levels were run on conv6 at tt, as given below.
+
+| rest level | conv6 fit_lsb |
+|------------|---------------|
+| 3/9 VDD    | 1.43          |
+| 4/9 VDD    | 2.10          |
+| 5/9 VDD    | 1.55          |
+| 6/9 VDD    | 1.55          |
+
+5/9 VDD is kept. It is close to out in reset, where the first design's top
+plates sat while idle, so the kick at cycle 4 is the one that design had
+after idle.
