@@ -19,3 +19,23 @@ first_conversion_gain misses with 5 LSB (clean-clone CI run of that commit;
 the other corners read 0 or 1). That error had its own cause, the anode's
 level at the return, and is mended (channel-wake-after-drop.md); the memory
 stayed at 5 LSB in all four of its attempts. Its cause is still not isolated.
+
+## Cause and fix
+
+`back_end_history` (Q/16 from an ideal source into the summing node, back
+end alone) showed the same memory without the front end, so it lies in the
+back end. The converter's top plates were reconnected to the integrator in
+reset at the end of each conversion, carrying the last sample, and the reset
+loop was still recovering at the next window (adc-top-plate-reconnect.md).
+They now track only inside the window and rest at 5/9 VDD outside it.
+
+`channel_history` compares 8 pC 20 cycles after 16 pC with 8 pC after idle,
+and zero after 16 pC with zero after idle. Its figures in LSB, on the
+schematic with the conveyor and gain mirror extracted, are given below.
+
+| figure           | design                  | commit  | tt | ss_cold |
+|------------------|-------------------------|---------|----|---------|
+| memory_lsb       | first design            | 6d24986 | 2  | 7       |
+| memory_zero_lsb  | first design            | 6d24986 | -3 | -8      |
+| memory_lsb       | top plates mended       | 5186a78 | 1  | 1       |
+| memory_zero_lsb  | top plates mended       | 5186a78 | 0  | 0       |
