@@ -60,24 +60,22 @@ C {lab_pin.sym} 920 -450 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -420 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -390 2 0 {name=l41 sig_type=std_logic lab=spd[14:0]}
 T {PMOS diode, 15 units of 2 uA; W/L 8/4 keeps 0.16 V saturation for I_P} 640 -520 0 0 0.3 0.3 {}
-T {15 units, not 5: diode noise reaches I_P times 29/15, not 29/5} 640 -490 0 0 0.3 0.3 {}
+T {15 units, not 5: diode noise reaches I_P times 31/15, not 31/5} 640 -490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 2 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l43 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1120 0 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 30 2 0 {name=l45 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MIP[28:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -330 2 0 {name=l46 sig_type=std_logic lab=sip[28:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MIP[30:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -330 2 0 {name=l46 sig_type=std_logic lab=sip[30:0]}
 C {lab_pin.sym} 1280 -300 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -300 2 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -270 2 0 {name=l49 sig_type=std_logic lab=x}
-C {sky130_fd_pr/res_high_po.sym} 1320 -420 0 0 {name=RIP[28:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 -420 0 0 {name=RIP[30:0] W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 -450 2 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 -420 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -390 2 0 {name=l52 sig_type=std_logic lab=sip[28:0]}
-T {I_P 58 uA: 29 units; I_B - I_P = 6 uA, plus 2.8 uA from the mirror's level shift} 1240 -520 0 0 0.3 0.3 {}
-T {8.8 uA through the mirror's input units, not 4 uA, so small charges settle in the window} 1240 -490 0 0 0.3 0.3 {}
-T {(small_charge). The mirror cancels the extra idle at sum for every gain code.} 1240 -460 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1320 -390 2 0 {name=l52 sig_type=std_logic lab=sip[30:0]}
+T {I_P 62 uA: 31 units; I_B - I_P = 2 uA, plus 2 uA from the mirror's level shift} 1240 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MSRC L=0.5 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -330 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l54 sig_type=std_logic lab=vbp}

@@ -46,7 +46,7 @@ C {lab_pin.sym} 220 -30 2 0 {name=l29 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 0 0 0 {name=l30 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 220 0 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 30 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS L=8 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 2 0 {name=l33 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 380 0 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 420 0 2 0 {name=l35 sig_type=std_logic lab=VSS}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 120 0 0 {name=RS W=0.35 L=12 model=res_high
 C {lab_pin.sym} 400 90 2 0 {name=l37 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 380 120 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 150 2 0 {name=l39 sig_type=std_logic lab=VSS}
-T {level-shift bias 2.8 uA, 1.4 units of the ib diode} 340 200 0 0 0.3 0.3 {}
+T {level-shift bias 2 uA, one unit of the ib diode} 340 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MD L=0.15 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 2 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 0 0 0 {name=l41 sig_type=std_logic lab=x}
@@ -77,18 +77,11 @@ C {lab_pin.sym} 1300 -30 2 0 {name=l50 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1300 30 2 0 {name=l51 sig_type=std_logic lab=g}
 T {metal link: loop break point for the return-ratio bench} 1340 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI[95:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 2 0 {name=l52 sig_type=std_logic lab=si[95:0]}
+C {lab_pin.sym} 1620 -30 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l53 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1620 0 2 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 2 0 {name=l55 sig_type=std_logic lab=x}
 T {input, 96 units of W/L 12/1.5} 1540 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 1750 -350 0 0 {name=RSI[95:0] W=1 L=1.2 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1750 -380 2 0 {name=l1100 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1750 -320 2 0 {name=l1101 sig_type=std_logic lab=si[95:0]}
-T {58 ohm in each input source, none in the outputs. The input units need I R more} 1800 -420 0 0 0.3 0.3 {}
-T {gate drive, so the ratio rises with current by about gm R and offsets the fall} 1800 -390 0 0 0.3 0.3 {}
-T {from channel-length modulation as x drops towards vsum. Without it 10 and 30 p.e.} 1800 -360 0 0 0.3 0.3 {}
-T {read 9 to 13 fC above the line through 8 pC (small_charge, tt to ff_hot).} 1800 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MO[5:0] L=1.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l57 sig_type=std_logic lab=g}
@@ -219,110 +212,3 @@ T {about 3 us to recharge it. For one RC delay after en rises (about 0.15 us), M
 T {pulls gd low and overcharges CC, and MD then returns the shift within 0.5 us.} 40 680 0 0 0.3 0.3 {}
 T {MDLYRST empties the delay at once when en falls, so a short power-down} 40 710 0 0 0.3 0.3 {}
 T {still gets a full boost.} 40 740 0 0 0.3 0.3 {}
-T {Cancel of the extra idle at sum. The 4.8 uA added to the input units reaches} 40 800 0 0 0.3 0.3 {}
-T {sum as (6 + code)/96 of it, 48 nA a unit at every corner. One 2 uA unit into} 40 830 0 0 0.3 0.3 {}
-T {44 diode devices gives 45 nA a sink, a little under, so the zero code can only rise.} 40 860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MNC L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 970 2 0 {name=l1201 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 80 1000 0 0 {name=l1202 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 120 1000 2 0 {name=l1203 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 1030 2 0 {name=l1204 sig_type=std_logic lab=snc}
-C {sky130_fd_pr/res_high_po.sym} 100 1120 0 0 {name=RNC W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1090 2 0 {name=l1205 sig_type=std_logic lab=snc}
-C {lab_pin.sym} 80 1120 0 0 {name=l1206 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 1150 2 0 {name=l1207 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPC L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 970 2 0 {name=l1208 sig_type=std_logic lab=spc}
-C {lab_pin.sym} 380 1000 0 0 {name=l1209 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 420 1000 2 0 {name=l1210 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1030 2 0 {name=l1211 sig_type=std_logic lab=pc}
-C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=RPC W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 850 2 0 {name=l1212 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 880 0 0 {name=l1213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 910 2 0 {name=l1214 sig_type=std_logic lab=spc}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MPCC L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 970 2 0 {name=l1215 sig_type=std_logic lab=spcc}
-C {lab_pin.sym} 680 1000 0 0 {name=l1216 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 720 1000 2 0 {name=l1217 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 1030 2 0 {name=l1218 sig_type=std_logic lab=vcn}
-C {sky130_fd_pr/res_high_po.sym} 720 880 0 0 {name=RPCC W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 850 2 0 {name=l1219 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 700 880 0 0 {name=l1220 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 910 2 0 {name=l1221 sig_type=std_logic lab=spcc}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MCD[43:0] L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 970 2 0 {name=l1222 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 980 1000 0 0 {name=l1223 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1020 1000 2 0 {name=l1224 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 1030 2 0 {name=l1225 sig_type=std_logic lab=VSS}
-T {diode, 44 units of W/L 0.42/4} 940 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MCF[5:0] L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 970 2 0 {name=l1226 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1280 1000 0 0 {name=l1227 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1320 1000 2 0 {name=l1228 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 1030 2 0 {name=l1229 sig_type=std_logic lab=VSS}
-T {6 fixed sinks} 1240 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=MCW0 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 970 2 0 {name=l1230 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1680 1000 0 0 {name=l1231 sig_type=std_logic lab=cs0}
-C {lab_pin.sym} 1720 1000 2 0 {name=l1232 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 1030 2 0 {name=l1233 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1250 0 0 {name=MCT0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 1220 2 0 {name=l1234 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1880 1250 0 0 {name=l1235 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 1920 1250 2 0 {name=l1236 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 1280 2 0 {name=l1237 sig_type=std_logic lab=cs0}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1450 0 0 {name=MCU0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 1420 2 0 {name=l1238 sig_type=std_logic lab=cs0}
-C {lab_pin.sym} 1880 1450 0 0 {name=l1239 sig_type=std_logic lab=g0_b}
-C {lab_pin.sym} 1920 1450 2 0 {name=l1240 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 1480 2 0 {name=l1241 sig_type=std_logic lab=VSS}
-T {1 switched sink} 1640 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1000 0 0 {name=MCW1[1:0] L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 970 2 0 {name=l1242 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 2280 1000 0 0 {name=l1243 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 2320 1000 2 0 {name=l1244 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 1030 2 0 {name=l1245 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1250 0 0 {name=MCT1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 1220 2 0 {name=l1246 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2480 1250 0 0 {name=l1247 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2520 1250 2 0 {name=l1248 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 1280 2 0 {name=l1249 sig_type=std_logic lab=cs1}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1450 0 0 {name=MCU1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 1420 2 0 {name=l1250 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 2480 1450 0 0 {name=l1251 sig_type=std_logic lab=g1_b}
-C {lab_pin.sym} 2520 1450 2 0 {name=l1252 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 1480 2 0 {name=l1253 sig_type=std_logic lab=VSS}
-T {2 switched sinks} 2240 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1000 0 0 {name=MCW2[3:0] L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 970 2 0 {name=l1254 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 2880 1000 0 0 {name=l1255 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 2920 1000 2 0 {name=l1256 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2920 1030 2 0 {name=l1257 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 1250 0 0 {name=MCT2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 1220 2 0 {name=l1258 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3080 1250 0 0 {name=l1259 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 3120 1250 2 0 {name=l1260 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3120 1280 2 0 {name=l1261 sig_type=std_logic lab=cs2}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 1450 0 0 {name=MCU2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 1420 2 0 {name=l1262 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 3080 1450 0 0 {name=l1263 sig_type=std_logic lab=g2_b}
-C {lab_pin.sym} 3120 1450 2 0 {name=l1264 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3120 1480 2 0 {name=l1265 sig_type=std_logic lab=VSS}
-T {4 switched sinks} 2840 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1000 0 0 {name=MCW3[7:0] L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 970 2 0 {name=l1266 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 3480 1000 0 0 {name=l1267 sig_type=std_logic lab=cs3}
-C {lab_pin.sym} 3520 1000 2 0 {name=l1268 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 1030 2 0 {name=l1269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 1250 0 0 {name=MCT3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 1220 2 0 {name=l1270 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3680 1250 0 0 {name=l1271 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 3720 1250 2 0 {name=l1272 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 1280 2 0 {name=l1273 sig_type=std_logic lab=cs3}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 1450 0 0 {name=MCU3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 1420 2 0 {name=l1274 sig_type=std_logic lab=cs3}
-C {lab_pin.sym} 3680 1450 0 0 {name=l1275 sig_type=std_logic lab=g3_b}
-C {lab_pin.sym} 3720 1450 2 0 {name=l1276 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 1480 2 0 {name=l1277 sig_type=std_logic lab=VSS}
-T {8 switched sinks} 3440 1060 0 0 0.3 0.3 {}
-T {Switched sinks are cut at the gate, as the units are: MCT passes vcn, MCU holds the gate at VSS.} 1640 1560 0 0 0.3 0.3 {}
