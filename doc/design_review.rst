@@ -235,3 +235,163 @@ each case found there, in the same form as above.
        ss_cold). This departs from the plan, which keeps the anode's voltage
        powered down. Three attempts in failures/channel-wake-after-drop.md.
      - ``wake_gain`` (``first_conversion_gain``), ``wake``
+
+3. Review of the drawn front end and of the small-charge budget
+===============================================================
+
+The drawn front end and its out-of-CI records were read, and whole-channel
+decks outside the project were run at tt and ss_cold. The budget for charge
+left outside the window that followed was reviewed by reading, from the
+specification and the plan alone. The table below gives each case and the
+bench that now measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At tt, 1 and 2 p.e. read about 18 % below the line through zero and
+       8 pC, and 5 to 20 p.e. about 3 codes below it. The tail sits on the
+       units' gate g, where 96 input units idle in weak inversion (85 uS
+       against about 5 pF), 49 to 58 ns between 100 and 187.5 ns after the
+       edge.
+     - Serious
+     - Not mended. The worst departure at the anode is 20.9 to 85.6 fC
+       against 0.5 LSB (7.8 fC). A front end with 2.2 times the idle
+       current, degenerated input units and a code-following cancel reached
+       1.8 to 18.5 fC but broke the noise row (case F1) and was reverted.
+       Three attempts in failures/front-end-small-charge.md.
+     - ``small_charge`` (own row, every corner; pending)
+   * - D2
+     - More idle current breaks the noise limit: three times today's puts
+       the output units' shot noise at 4.2 fC at tt.
+     - Serious
+     - The lever is capped at about 2.2 times unless the same noise power is
+       saved elsewhere. The 2.2 times attempt read 4.48 fC with its cancel
+       sinks (noise at tt on its schematic).
+     - ``noise``, ``small_charge``
+   * - D3
+     - A longer window doubles the pedestal spread and puts noise at 4.7 fC.
+     - Serious
+     - The window stays at 6 cycles.
+     - ``pedestal``, ``noise``
+   * - D4
+     - A gate drive stable at the 3 mA peak needs about 35 mS, so about
+       2.2 mW.
+     - Serious
+     - Not tried yet. Its bias is to be counted in the power row first and
+       its onset checked with 16 pC in 5 ns.
+     - ``power``, ``fe_full_scale``
+   * - D5
+     - Shorter or narrower units bend conv6 or take M2's drain margin below
+       zero.
+     - Serious
+     - The units stay 12/1.5.
+     - ``conv6``, ``fe_full_scale`` (m2_vds_min_v)
+   * - D6
+     - 8 pC at 40 ns read 6 codes below 8 pC at 10 ns, and back-to-back
+       conversions at ss_cold read 4 to 5 LSB off conversions after idle,
+       more than the idle tail explains.
+     - Serious
+     - The memory was the converter's. Its top plates were reconnected to
+       the integrator in reset with the last sample on them, so they now
+       track only inside the window and rest at 5/9 VDD outside it
+       (failures/adc-top-plate-reconnect.md). The arrival error is not
+       mended: the back end alone reads within 1 LSB, the front end into a
+       virtual ground loses 11 to 25 fC (1.6 codes at most), so most of the
+       7 to 8 codes is not located yet (failures/channel-arrival-time.md).
+     - ``back_end_history`` (no row), ``channel_history``
+       (``conversion_memory``; ``arrival_time``, pending)
+
+4. Review of the tried small-charge front end
+=============================================
+
+The front end with 2.2 times the idle current, 58 ohm in each input unit's
+source and a cancel at the summing node that follows the gain code was
+reviewed by reading its schematic and its runs, before any drawing. It was
+not drawn, and the channel keeps the earlier front end. The findings stand
+for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The extra idle current alone uses the noise margin (about 4.0 fC at
+       tt), and the cancel's 45 nA sinks and diode line add 1.5 to 1.7 fC
+       at the anode. The schematic read 4.48 fC against 4 fC.
+     - Serious
+     - Reverted. The next attempt saves the same noise power elsewhere or
+       takes the unmirrored gate drive.
+     - ``noise`` (per-device list)
+   * - F2
+     - Each 1 um wide poly resistor of 58 ohm carries about 97 ohm of
+       contacts that neither the schematic nor the extraction models, which
+       moves 10 and 30 p.e. by -27 to -36 fC.
+     - Serious
+     - Reverted. One shared strap resistor of about 0.6 ohm, drawn and
+       extracted, gives the same I R.
+     - ``small_charge`` on the extracted mirror
+   * - F3
+     - The 0.42/4 cancel sinks mismatch by 10 to 12 % each, which adds 2.3
+       to 2.7 LSB to the pedestal sigma at unity code.
+     - Minor
+     - Four to eight times the area, common-centroid with their diodes.
+     - ``fe_pedestal``, ``pedestal``
+   * - F4
+     - A code change of 0 to 15 pulls the cancel line down by about 90 mV
+       and leaves about 1.8 LSB at the next window.
+     - Minor
+     - Precharge the switched sink gates, with the fix of the gain change.
+     - ``make gain-change``
+   * - F5
+     - Degenerating the input units only takes up to 5 mV from M2's 20 to
+       40 mV margin at 16 pC and makes the array's units unequal.
+     - Minor
+     - Dummy resistors in the output units, or the shared strap of F2.
+     - ``fe_full_scale``, LVS of the redrawn mirror
+
+5. Review of the converter's rest level
+=======================================
+
+The converter whose top plates track only inside the window and rest at
+5/9 VDD outside it was reviewed by reading its SPICE, the control's RTL and
+its runs. No serious case was found. The step at cycle 4 is the one of the
+earlier converter, whose plates tracked out at the summing level in reset,
+the window gate and the rest switch never overlap, and powered down the
+header and the rest switch leave the plates at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With trig held high the control starts a window every 19 cycles, not
+       20, so the plates have 62.5 ns to rest instead of 94 ns and keep
+       17 % of their last distance (83 mV after full scale) at cycle 4.
+     - Minor
+     - None in the circuit. The history benches run at 20 cycles, and the
+       19-cycle case is not run yet.
+     - ``back_end_history`` with 19 cycles (not run)
+   * - B2
+     - The divider's 60 uA adds 0.11 mW, above the plan's 0.05 mW line for
+       the comparator and DAC.
+     - Minor
+     - None. Active power reads 1.61 mW against 2.5 mW (power at tt,
+       commit 5186a78, schematic with the front end extracted).
+     - ``power``

@@ -37,3 +37,14 @@ mirror extracted, in LSB.
 None of the three moves the figure by more than a code, because none acts
 on the charge that arrives after the sample. The row stays on the pending
 list until the front end's tail is shortened.
+
+## What is not located
+
+The front end alone does not explain the whole figure. `small_charge` puts
+the conveyor and the gain mirror into a virtual ground and reads 8 pC at
+40 ns 21.9 fC below 8 pC at 10 ns at tt and 17.1 fC at ss_cold (commit
+dca2cc8, schematic), 1.4 and 1.1 codes. The channel loses 7 to 8 codes
+between the same starts. The rest must come from the front end loaded by
+the integrator rather than by an ideal source, or from the two blocks
+together, and that case has not been run.
+
