@@ -7,8 +7,18 @@
 
 .include benches/fixture.spice
 
-* Clock, edges at 10 ns + n x 31.25 ns
-vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
+* Clock, rising through vdd/2 at 10.25 ns + n x 31.25 ns
+*
+* A sine drives the kit buffer, which squares it. Each corner of a pulse
+* source restarts the time step, and its four corners a cycle cost more than
+* the conversions themselves.
+*
+* Each deck sets xtrtol = 3 before tran. XSPICE otherwise lowers trtol to 1 in
+* any deck with A devices. With 3, conv8 at ss_cold and one pedestal run at tt
+* gave the codes of trtol 1 in half the time points; with 7 the pedestal moved
+* by 7 codes. The step limit stays at 2 ns, because 5 ns moved conv8's
+* zero-charge code at ss_cold by 4.
+vclk clk_source 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
 xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
 
 * Detector capacitance beside the anode

@@ -37,6 +37,7 @@ ipulse anode 0 pwl(0 0 {t_first + spacing + 10n} 0 {t_first + spacing + 11n} {8p
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = t_first + spacing + 19 * period
+set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2

@@ -35,6 +35,7 @@ ipulse anode 0 pulse(0 {8p/width} {t_first + 10n} 1n 1n {width - 1n} {spacing})
 save v(valid) i(vdd) i(vref)
 let t_start = t_first + spacing
 let t_stop = t_first + 4 * spacing
+set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
 meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_stop
