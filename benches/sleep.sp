@@ -17,6 +17,7 @@
 
 .csparam t_drop = {t_drop}
 .csparam vdd    = {vdd}
+.csparam period = {period}
 
 ven    en    0 pwl(0 0 5n 0 5.5n {vdd} {t_drop} {vdd} {t_drop + 0.5n} 0)
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
@@ -34,11 +35,15 @@ ipulse anode 0 pwl(0 0 {t_open + 10n} 0 {t_open + 11n} {8p/width}
 save i(vdd) v(anode)
 let t_from = t_drop + 10u
 let t_to = t_from + 1u
+set xtrtol = 3
 tran 1n $&t_to 0 5n
 
 meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
-meas tran idd_start find i(vdd) at=$&t_from
-meas tran idd_end find i(vdd) at=$&t_to
+* Start and end as one-cycle averages, because the sine clock is never still
+let t_start_end = t_from + period
+let t_end_start = t_to - period
+meas tran idd_start avg i(vdd) from=$&t_from to=$&t_start_end
+meas tran idd_end avg i(vdd) from=$&t_end_start to=$&t_to
 let idd = -idd_avg * 1e6
 let drift = abs(idd_end - idd_start) * 1e6
 
