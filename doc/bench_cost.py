@@ -3,21 +3,26 @@
 #  bench_cost.py   time taken by each bench of a signoff run
 # ----------------------------------------------------------------------------
 
-import re
 import sys
+import tomllib
 from pathlib import Path
 
-CORNER_LINES = {"run.sp": re.compile(r"\* run at (\S+),"), "header.spice": re.compile(r"\* (\S+)")}
+def corners_in(folder):
+    """Corner names of every configuration and limits file in folder."""
+    names = set()
+    for path in Path(folder).glob("*.toml"):
+        names.update(corner["name"] for corner in tomllib.loads(path.read_text()).get("corner", []))
+    if not names:
+        raise ValueError(f"{folder}: no corners in its configurations")
+    return names
 
 
-def corner_of(run):
-    for name, pattern in CORNER_LINES.items():
-        path = run / name
-        if path.is_file():
-            match = pattern.match(path.read_text(errors="replace").split("\n", 1)[0])
-            if match:
-                return match[1]
-    raise ValueError(f"{run}: neither run.sp nor header.spice names the corner")
+def corner_of(run, corners):
+    """The corner that the run folder's name begins with (tt, tt_sample_3, ss_cold_cdet_10p)."""
+    matches = [corner for corner in corners if run.name == corner or run.name.startswith(corner + "_")]
+    if not matches:
+        raise ValueError(f"{run}: its name begins with no corner")
+    return max(matches, key=len)
 
 
 def seconds_of(run):
@@ -31,13 +36,13 @@ def seconds_of(run):
     return max(path.stat().st_mtime for path in files) - min(starts)
 
 
-def collect(spec):
+def collect(spec, corners):
     """{bench: {corner: [seconds, runs]}}"""
     costs = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             seconds = seconds_of(run)
-            cell = costs.setdefault(bench.name, {}).setdefault(corner_of(run), [0.0, 0])
+            cell = costs.setdefault(bench.name, {}).setdefault(corner_of(run, corners), [0.0, 0])
             cell[0] += seconds
             cell[1] += 1
     if not costs:
@@ -67,12 +72,12 @@ def table(costs):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: bench_cost.py build/signoff/NAME", file=sys.stderr)
+        print("usage: bench_cost.py build/signoff/NAME (from the project root)", file=sys.stderr)
         return 2
     folder = Path(argv[1])
     spec = folder / "spec" if (folder / "spec").is_dir() else folder
     try:
-        print(table(collect(spec)), end="")
+        print(table(collect(spec, corners_in("signoff"))), end="")
     except (OSError, ValueError) as error:
         print(f"bench_cost: {error}", file=sys.stderr)
         return 1

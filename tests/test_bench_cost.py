@@ -11,8 +11,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import bench_cost  # noqa: E402
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "doc", "bench_cost.py")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+SCRIPT = os.path.join(ROOT, "doc", "bench_cost.py")
 START = 1_700_000_000
+CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold"}
 
 
 def deck_run(spec, bench, point, corner, elapsed):
@@ -49,7 +51,7 @@ def test_samples_and_corners_add_up(tmp_path):
     deck_run(spec, "pedestal", "tt_sample_2", "tt", 45.5)
     deck_run(spec, "conv8", "tt", "tt", 120)
     deck_run(spec, "conv8", "ss_cold", "ss_cold", 200)
-    costs = bench_cost.collect(spec)
+    costs = bench_cost.collect(spec, CORNERS)
     assert costs["pedestal"]["tt"] == [pytest.approx(85.5), 2]
     assert costs["conv8"]["ss_cold"] == [pytest.approx(200), 1]
 
@@ -68,7 +70,7 @@ def test_command_bench_and_post_script_count(tmp_path):
     (run / "post.log").write_text("qn_fc = 3.7\n")
     os.utime(run / "post.log.cmd", (START + 20, START + 20))
     os.utime(run / "post.log", (START + 23, START + 23))
-    costs = bench_cost.collect(spec)
+    costs = bench_cost.collect(spec, CORNERS)
     assert costs["logic"]["tt"][0] == pytest.approx(7)
     assert costs["noise"]["tt"][0] == pytest.approx(23)
     assert bench_cost.table(costs).startswith("Elapsed seconds")
@@ -79,7 +81,7 @@ def test_larger_bench_comes_first_either_way(tmp_path):
         spec = tmp_path / small / "spec"
         deck_run(spec, small, "tt", "tt", 10)
         deck_run(spec, large, "tt", "tt", 90)
-        names = [line.split()[0] for line in bench_cost.table(bench_cost.collect(spec)).splitlines() if line.strip()]
+        names = [line.split()[0] for line in bench_cost.table(bench_cost.collect(spec, CORNERS)).splitlines() if line.strip()]
         assert [name for name in names if name in (small, large)] == [large, small]
 
 
@@ -88,25 +90,34 @@ def test_run_without_start_fails(tmp_path):
     run = deck_run(spec, "conv8", "tt", "tt", 120)
     (run / "run.log.cmd").unlink()
     with pytest.raises(ValueError, match="start"):
-        bench_cost.collect(spec)
+        bench_cost.collect(spec, CORNERS)
+
+
+def test_corner_from_folder_name(tmp_path):
+    spec = tmp_path / "spec"
+    deck_run(spec, "conv_zin", "ss_cold_cdet_10p", "ss", 8)
+    deck_run(spec, "conv_zin", "ss_hot_cdet_10p", "ss", 9)
+    deck_run(spec, "conv_zin", "ss_cold_cdet_50p", "ss", 10)
+    costs = bench_cost.collect(spec, CORNERS)
+    assert costs["conv_zin"]["ss_cold"] == [pytest.approx(18), 2]
+    assert costs["conv_zin"]["ss_hot"] == [pytest.approx(9), 1]
 
 
 def test_run_without_corner_fails(tmp_path):
     spec = tmp_path / "spec"
-    run = deck_run(spec, "conv8", "tt", "tt", 120)
-    (run / "run.sp").write_text("garbled\n")
+    deck_run(spec, "conv8", "slow_warm", "tt", 120)
     with pytest.raises(ValueError, match="corner"):
-        bench_cost.collect(spec)
+        bench_cost.collect(spec, CORNERS)
 
 
 def test_command_line_prints_table_and_fails_on_empty_folder(tmp_path):
     spec = tmp_path / "build" / "spec"
     deck_run(spec, "conv8", "tt", "tt", 120)
-    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "build")], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "build")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0
     assert rows_of(done.stdout)["conv8"] == ["120", "1", "120"]
 
     (tmp_path / "empty" / "spec").mkdir(parents=True)
-    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "empty")], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "empty")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "no bench runs" in done.stderr

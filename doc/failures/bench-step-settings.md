@@ -35,6 +35,11 @@ Two changes of the stimulus failed as well.
 - conv8 with en high from the start, so that the run begins at the operating
   point, stopped at ss_cold 1.19 ns into the run with "Timestep too small"
   (sine clock, trtol 3, 2 ns). conv8 still wakes the channel from sleep.
+- channel_history, which starts at the operating point, stopped at ss_cold
+  2.7 ns into the run with "Timestep too small" with trtol 3 (sine clock,
+  2 ns, commit 33afaf3 with the setting added). It read the same codes as
+  with trtol 1 within 1 LSB at tt and ran at the other corners, but it keeps
+  trtol 1, about 320 s a corner against 200 s.
 - The pedestal with its wake count on a 4 ns clock, so that the window opened
   0.28 us after the start instead of 1.97 us, read 20 against 26. d_cosim
   holds the control's outputs low at the operating point (q_rst, q_hold and
