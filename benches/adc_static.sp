@@ -18,9 +18,7 @@ pips adc_static: known levels converted through the conversion control
 * ============================================================================
 
 vdd     vdd 0 {vdd}
-* A sine into the kit buffer, rising through vdd/2 at 1 ns + n x 31.25 ns:
-* a pulse source's corners each restart the time step (as in channel.spice)
-vclk    clk_src 0 sin({vdd/2} {vdd/2} 32meg 0 0 {-360 * 1n / 31.25n})
+vclk    clk_src 0 pulse(0 {vdd} 0.5n 1n 1n 14.625n 31.25n)
 xclk    clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
 * reference through its pin and board decoupling
@@ -113,7 +111,6 @@ ccmp    cmp 0 5f                 $ flop input of the logic
 
 .control
 save v(vdd) v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-set xtrtol = 3
 tran 1n 5500n 0 2n
 let half = v(vdd)[0]/2
 compose levels values 10 100 300 500 700 900 1000

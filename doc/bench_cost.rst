@@ -1,0 +1,69 @@
+.. ----------------------------------------------------------------------------
+..  bench_cost.rst   time of each bench in one sign-off run
+.. ----------------------------------------------------------------------------
+
+=====================
+pipscint bench costs
+=====================
+
+1. Sign-off run of commit e6dd1ab
+=================================
+
+The tables below come from the clean-clone CI run of commit e6dd1ab on this
+8-core machine (2026-12-24, signoff 1.6c), in which signoff ran eight
+simulations at a time. They were made by ``doc/bench_cost.py`` in that
+clone, from the project root::
+
+    python3 doc/bench_cost.py build/signoff/pipscint
+    python3 doc/bench_cost.py build/signoff/front_end
+
+Each figure is a run's elapsed time in seconds, from its first command line to
+its last file, which equals its CPU time because every run had a core of its
+own. The whole run took 11713 s of user and 175 s of system time (198
+CPU-minutes) and 29.1 minutes of wall time, against the budget of 100
+CPU-minutes. The planted faults' reruns (60 s and 5 s) and the builds are not
+in the tables. In that run adc_static used a sine clock and trtol 3 and
+missed its row at ff_cold, so it runs with a pulse clock and trtol 1 again
+from the next commit (about 60 s a corner, ``failures/bench-step-settings.md``).
+
+1.1 pipscint.toml
+-----------------
+
+===============  ====  =======  ======  =======  ======  ====  =====
+bench            tt    ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+===============  ====  =======  ======  =======  ======  ====  =====
+wake_gain        660   635      596     648      523     5     3061
+wake             583   662      628     508      526     5     2907
+channel_history  459   383      366     429      462     5     2099
+pedestal         1473                                    30    1473
+conv8            64    82       60      56       42      5     304
+conv_loop        52    54       58      58       52      15    273
+small_charge     48    47       48      43       49      5     234
+adc_static       35    43       35      38       32      5     183
+noise            169                                     1     169
+power            134                                     1     134
+flow             121                                     1     121
+fe_full_scale    23    27       30      19       21      10    119
+conv6            115                                     1     115
+sleep                           106                      1     106
+fe_gain          20    19       21      18       21      5     99
+gain_codes       14    13       15      15       17      5     75
+ref_start        8     8        9       8        10      5     43
+ota_loop         6     7        6       7        6       5     31
+mirror_loop      4     3        3       3        4       5     18
+conv_zin         3     3        3       3        3       10    14
+logic            0                                       1     0
+===============  ====  =======  ======  =======  ======  ====  =====
+total                                                    126   11579
+===============  ====  =======  ======  =======  ======  ====  =====
+
+1.2 front_end.toml
+------------------
+
+=======  ==  =======  ======  =======  ======  ====  =====
+bench    tt  ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+=======  ==  =======  ======  =======  ======  ====  =====
+fe_gain  19  18       18      18       21      5     95
+=======  ==  =======  ======  =======  ======  ====  =====
+total                                          5     95
+=======  ==  =======  ======  =======  ======  ====  =====

@@ -138,6 +138,24 @@ and every part of the specification not built yet: the Python model of errors
 and noise and its planted fault, and the synthesized logic in the power and
 sleep decks. `make check` prints the list.
 
+Small charges and late pulses read low. The front end's tail sits on the gain
+mirror's unit gates, which idle in weak inversion, so a pulse of 1 to 30
+photoelectrons is not fully delivered by the sample (own row `small_charge`,
+front end into a virtual ground), and 8 pC starting 40 ns after the window
+edge reads 4 to 8 codes below 8 pC at the edge (own row `arrival_time`, whole
+channel). The back end alone (`back_end_history`, Q/16 from an ideal source
+into the summing node) reads both within 1 LSB, and the front end into a
+virtual ground explains at most 1.6 codes of the second, so most of it is not
+located yet. The front end that was tried and reverted, and the review of it,
+are recorded in `doc/failures/front-end-small-charge.md` and
+`doc/design_review.rst`. The converter's memory of the previous conversion is
+mended (own row `conversion_memory`).
+
+CI costs more CPU time than its budget of 100 minutes on 8 cores. Each
+bench's share from the run of section 1 is in `doc/bench_cost.rst`, made by
+`doc/bench_cost.py`. The two wake decks are the largest, because no cheaper
+time step kept their figures (`doc/failures/bench-step-settings.md`).
+
 Every whole-channel deck runs the RTL of `pips_ctrl` in d_cosim. `make cells`
 writes the same block as sky130_fd_sc_hd cells (Yosys at tt), with the ports of
 the d_cosim wrapper, so a deck can include either view. The power and sleep

@@ -40,6 +40,12 @@ Two changes of the stimulus failed as well.
   2 ns, commit 33afaf3 with the setting added). It read the same codes as
   with trtol 1 within 1 LSB at tt and ran at the other corners, but it keeps
   trtol 1, about 320 s a corner against 200 s.
+- adc_static with the sine clock and trtol 3, together with the converter
+  whose top plates rest at 5/9 VDD, read fit_lsb 1.418 at ff_cold against its
+  limit of 1 in the clean-clone CI run of commit e6dd1ab (0.43 to 0.60 at the
+  other corners). With the pulse clock and trtol 1 again it reads 0.39 at
+  ff_cold and 0.47 to 0.58 elsewhere (`signoff sim` at every corner, the next
+  commit), so it keeps those settings.
 - The pedestal with its wake count on a 4 ns clock, so that the window opened
   0.28 us after the start instead of 1.97 us, read 20 against 26. d_cosim
   holds the control's outputs low at the operating point (q_rst, q_hold and
