@@ -80,3 +80,11 @@ to 10 p.e. collect 1 to 1.5 % more by the sample than in the end. A lower x
 takes M2's drain margin at the 3 mA peak, and more level-shift bias raises x,
 so neither was pursued further. The gate drive whose bias is not mirrored is
 the lever left.
+
+## 4. Extracted front end
+
+The row runs on the extracted conveyor and gain mirror in CI. There it reads
+109.3, 68.8, 149.7, 59.5 and 131.2 fC at tt, ss_cold, ss_hot, ff_cold and
+ff_hot (clean-clone CI run of commit e6dd1ab), more than on the schematic,
+so the drawn unit array adds to the capacitance that the idle current
+recharges. Why the two differ this much has not been traced.
