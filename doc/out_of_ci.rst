@@ -178,3 +178,39 @@ adjacent codes as a share of the ideal step, 1/6 of the unity gain.
 Every sample is monotonic: the smallest step of any sample is 0.86 of the
 ideal one, against the gain_monotonic row's 0.001. The unity gain spreads by
 0.69 % (sigma), which the trim takes out.
+
+5. Back end alone
+=================
+
+The bench ``back_end_history`` drives the summing node with Q/16 from an
+ideal current source and runs the integrator, the converter and the control
+without the front end, in windows 20 cycles apart. No row uses it, so CI does
+not run it. It is run with
+``signoff sim signoff/pipscint.toml back_end_history --corner tt``. The table
+below gives its figures in LSB on commit 5186a78 (schematic), as the code
+after the history named minus the code after idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - History
+     - tt
+     - ss_cold
+   * - memory_lsb
+     - 8 pC's worth 20 cycles after 16 pC's worth
+     - 1
+     - 1
+   * - memory_zero_lsb
+     - zero 20 cycles after 16 pC's worth
+     - 0
+     - -1
+   * - arrival_lsb
+     - 8 pC's worth at 40 ns against 10 ns, both after 16 pC's worth
+     - -1
+     - -1
+
+The back end alone keeps its error within 1 LSB in each case, so the 4 to
+8 LSB of the channel's own row arrival_time come from the front end or from
+the two together (``failures/channel-arrival-time.md``). It was not run at
+the other three corners.
