@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+
 def corners_in(folder):
     """Corner names of every configuration and limits file in folder."""
     names = set()

@@ -17,10 +17,10 @@ START = 1_700_000_000
 CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold"}
 
 
-def deck_run(spec, bench, point, corner, elapsed):
+def deck_run(spec, bench, point, elapsed):
     run = spec / bench / point
     run.mkdir(parents=True)
-    (run / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.end\n")
+    (run / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.end\n")
     (run / "run.log.cmd").write_text("ngspice -b run.sp\n")
     (run / "run.log").write_text("code = 512\nTotal elapsed time (seconds) = 1.000\n")
     (run / "cosim1").symlink_to(run / "run.sp")
@@ -47,10 +47,10 @@ def rows_of(text):
 
 def test_samples_and_corners_add_up(tmp_path):
     spec = tmp_path / "spec"
-    deck_run(spec, "pedestal", "tt_sample_1", "tt", 40)
-    deck_run(spec, "pedestal", "tt_sample_2", "tt", 45.5)
-    deck_run(spec, "conv8", "tt", "tt", 120)
-    deck_run(spec, "conv8", "ss_cold", "ss_cold", 200)
+    deck_run(spec, "pedestal", "tt_sample_1", 40)
+    deck_run(spec, "pedestal", "tt_sample_2", 45.5)
+    deck_run(spec, "conv8", "tt", 120)
+    deck_run(spec, "conv8", "ss_cold", 200)
     costs = bench_cost.collect(spec, CORNERS)
     assert costs["pedestal"]["tt"] == [pytest.approx(85.5), 2]
     assert costs["conv8"]["ss_cold"] == [pytest.approx(200), 1]
@@ -65,7 +65,7 @@ def test_samples_and_corners_add_up(tmp_path):
 def test_command_bench_and_post_script_count(tmp_path):
     spec = tmp_path / "spec"
     command_run(spec, "logic", "tt", 7)
-    run = deck_run(spec, "noise", "tt", "tt", 20)
+    run = deck_run(spec, "noise", "tt", 20)
     (run / "post.log.cmd").write_text("python3 post.py\n")
     (run / "post.log").write_text("qn_fc = 3.7\n")
     os.utime(run / "post.log.cmd", (START + 20, START + 20))
@@ -79,15 +79,15 @@ def test_command_bench_and_post_script_count(tmp_path):
 def test_larger_bench_comes_first_either_way(tmp_path):
     for small, large in (("alpha", "beta"), ("beta", "alpha")):
         spec = tmp_path / small / "spec"
-        deck_run(spec, small, "tt", "tt", 10)
-        deck_run(spec, large, "tt", "tt", 90)
+        deck_run(spec, small, "tt", 10)
+        deck_run(spec, large, "tt", 90)
         names = [line.split()[0] for line in bench_cost.table(bench_cost.collect(spec, CORNERS)).splitlines() if line.strip()]
         assert [name for name in names if name in (small, large)] == [large, small]
 
 
 def test_run_without_start_fails(tmp_path):
     spec = tmp_path / "spec"
-    run = deck_run(spec, "conv8", "tt", "tt", 120)
+    run = deck_run(spec, "conv8", "tt", 120)
     (run / "run.log.cmd").unlink()
     with pytest.raises(ValueError, match="start"):
         bench_cost.collect(spec, CORNERS)
@@ -95,9 +95,9 @@ def test_run_without_start_fails(tmp_path):
 
 def test_corner_from_folder_name(tmp_path):
     spec = tmp_path / "spec"
-    deck_run(spec, "conv_zin", "ss_cold_cdet_10p", "ss", 8)
-    deck_run(spec, "conv_zin", "ss_hot_cdet_10p", "ss", 9)
-    deck_run(spec, "conv_zin", "ss_cold_cdet_50p", "ss", 10)
+    deck_run(spec, "conv_zin", "ss_cold_cdet_10p", 8)
+    deck_run(spec, "conv_zin", "ss_hot_cdet_10p", 9)
+    deck_run(spec, "conv_zin", "ss_cold_cdet_50p", 10)
     costs = bench_cost.collect(spec, CORNERS)
     assert costs["conv_zin"]["ss_cold"] == [pytest.approx(18), 2]
     assert costs["conv_zin"]["ss_hot"] == [pytest.approx(9), 1]
@@ -105,14 +105,14 @@ def test_corner_from_folder_name(tmp_path):
 
 def test_run_without_corner_fails(tmp_path):
     spec = tmp_path / "spec"
-    deck_run(spec, "conv8", "slow_warm", "tt", 120)
+    deck_run(spec, "conv8", "slow_warm", 120)
     with pytest.raises(ValueError, match="corner"):
         bench_cost.collect(spec, CORNERS)
 
 
 def test_command_line_prints_table_and_fails_on_empty_folder(tmp_path):
     spec = tmp_path / "build" / "spec"
-    deck_run(spec, "conv8", "tt", "tt", 120)
+    deck_run(spec, "conv8", "tt", 120)
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "build")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0
     assert rows_of(done.stdout)["conv8"] == ["120", "1", "120"]
