@@ -9,17 +9,20 @@
 
 * Clock, rising through vdd/2 at 10.25 ns + n x 31.25 ns
 *
-* A sine drives the kit buffer, which squares it. Each corner of a pulse
-* source restarts the time step, and its four corners a cycle cost more than
-* the conversions themselves.
+* The deck drives clk_run, 1 V to run the clock and 0 V to hold it low. It
+* switches in the clock's low half only.
+*
+* A sine squared by a tanh gives 0.4 ns edges with no corners. Each corner of
+* a pulse source restarts the time step, and the kit buffer that squared the
+* sine took a fifth of the idle channel's run time.
 *
 * Each deck sets xtrtol = 3 before tran. XSPICE otherwise lowers trtol to 1 in
 * any deck with A devices. With 3, conv8 at ss_cold and one pedestal run at tt
 * gave the codes of trtol 1 in half the time points; with 7 the pedestal moved
 * by 7 codes. The step limit stays at 2 ns, because 5 ns moved conv8's
 * zero-charge code at ss_cold by 4.
-vclk clk_source 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
-xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
+vclk clk_sine 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
+bclk clk 0 v = v(clk_run) * {vdd/2} * (1 + tanh(25 * (v(clk_sine) - {vdd/2}) / {vdd/2}))
 
 * Detector capacitance beside the anode
 cdet anode 0 {cdet}

@@ -18,6 +18,8 @@
 * The logic is ready by edge 60. Seven windows follow 20 cycles apart from
 * edge 62, and one more opens at edge_last after the channel has idled for
 * 60 cycles, well past the back end's and the front end's slowest tails.
+* The clock stops for that idle, from the low half after edge 200 to the one
+* before edge_last - 2, so the idle costs few time steps.
 * Only one d_cosim engine can run in an ngspice process, so the conversions
 * after idle cannot come from a second pipscint instance.
 .param edge_first = 62
@@ -33,6 +35,8 @@
 .csparam edge_last  = {edge_last}
 
 ven    en    0 {vdd}
+vclk_run clk_run 0 pwl(0 1 {10n + 200.75 * period} 1 {10n + 200.75 * period + 1n} 0
++                      {10n + (edge_last - 2.25) * period} 0 {10n + (edge_last - 2.25) * period + 1n} 1)
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  trig_last pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing * period} 7)
 vtrig_last trig_last 0 pwl(0 0 {t_last - period/2} 0 {t_last - period/2 + 0.5n} {vdd}
@@ -68,6 +72,7 @@ ipulse anode 0 pwl(0 0
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = 10n + (edge_last + 18) * period
+set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2

@@ -10,15 +10,10 @@
 .param cdet   = 30p
 
 * en is high from the start, so the run begins at the channel's operating
-* point, without a wake transient to simulate. The logic still counts its wake
-* cycles after rst_n rises, and is ready by edge 60. The trigger is sampled at
-* edge 62, which opens the window (E0).
-*
-* Keep the 1.9 us before the window. d_cosim holds the control's outputs low
-* at the operating point, so the integrator and the top plates start from
-* their integrating state and settle after the reset. With the wake count on a
-* 4 ns clock the window opened 0.28 us after the start and read 20 codes
-* against 26 (tt, no mismatch).
+* point with the control in reset, the state after a long idle, without a
+* wake transient to simulate. The logic still counts its wake cycles after
+* rst_n rises, and is ready by edge 60. The trigger is sampled at edge 62,
+* which opens the window (E0).
 .param t_open = {10n + 62 * period}
 
 .csparam t_open = {t_open}
@@ -26,6 +21,7 @@
 .csparam vdd    = {vdd}
 
 ven    en    0 {vdd}
+vclk_run clk_run 0 1
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  0 pwl(0 0 {t_open - period/2} 0 {t_open - period/2 + 0.5n} {vdd}
 +                  {t_open + period/2} {vdd} {t_open + period/2 + 0.5n} 0)
@@ -36,7 +32,7 @@ vg0 g0 0 0
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let t_stop = t_open + 20 * period
+let t_stop = t_open + 18 * period
 set xtrtol = 3
 tran 1n $&t_stop 0 2n
 

@@ -14,19 +14,19 @@
 .param cdet   = 30p
 .param width  = 5n
 
-* en rises before edge 0, falls in the SAR of the fifth conversion (edge 135
-* plus 8.5 cycles), and rises again before edge 175.
+* en rises before edge 0, falls in the SAR of the fourth conversion (edge 116
+* plus 8.5 cycles), and rises again before edge 156.
 .param t_enable  = 5n
-.param t_drop    = {10n + 143.5 * period}
-.param t_return  = {10n + 175 * period - 5n}
+.param t_drop    = {10n + 124.5 * period}
+.param t_return  = {10n + 156 * period - 5n}
 .param edge_one  = 59
-.param edge_back = 234
+.param edge_back = 215
 
 * The settled codes come from three conversions more than 20 us after en
 * returns. trig falls once the window after the return is open, and the clock
 * stops in between with the channel idle, so the wait costs few time steps.
 * Every switch falls in the clock's low half.
-.param edge_pause   = 254
+.param edge_pause   = 235
 .param edge_settled = 816
 .param t_trig_low = {10n + (edge_back + 0.75) * period}
 .param t_resume   = {10n + (edge_settled - 0.25) * period}
@@ -39,12 +39,18 @@
 .csparam edge_back    = {edge_back}
 .csparam edge_settled = {edge_settled}
 
-* Clock in two bursts, edges at 10 ns + n x 31.25 ns: edges 0 to edge_pause,
-* then edge_settled on. In the pause both sources rest at 0 V, so the pause
-* sets no time steps of its own.
-vclk        clk_source clk_burst pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period} {edge_pause + 1})
-vclk_settle clk_burst  0 pulse(0 {vdd} {10n + edge_settled * period} 0.5n 0.5n {period/2 - 0.5n} {period})
-xclk_driver clk_source 0 0 VDD_BENCH VDD_BENCH clk sky130_fd_sc_hd__buf_4
+* Clock, rising through vdd/2 at 10.25 ns + n x 31.25 ns. clk_run holds it
+* low while en is low, where the channel gates it off anyway, and in the pause
+* between edge_pause and edge_settled, so neither sets time steps of its own.
+* It switches in the clock's low half. A sine squared by a tanh has no corners
+* to restart the time step.
+vclk     clk_sine 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
+vclk_run clk_run  0 pwl(0 1
++                       {10n + 124.75 * period} 1 {10n + 124.75 * period + 1n} 0
++                       {10n + 155.75 * period} 0 {10n + 155.75 * period + 1n} 1
++                       {10n + (edge_pause + 0.75) * period} 1 {10n + (edge_pause + 0.75) * period + 1n} 0
++                       {10n + (edge_settled - 0.25) * period} 0 {10n + (edge_settled - 0.25) * period + 1n} 1)
+bclk     clk      0 v = v(clk_run) * {vdd/2} * (1 + tanh(25 * (v(clk_sine) - {vdd/2}) / {vdd/2}))
 
 cdet anode 0 {cdet}
 xdut anode vref clk rst_n en trig g3 g2 g1 g0
@@ -63,18 +69,17 @@ vg0 g0 0 {level_g0}
 * ============================================================================
 *  A pulse 10 ns into every window
 * ============================================================================
-* The woken conversions, the dropped one, the first after en returns, and the
-* three settled ones
+* The three woken conversions, the dropped one, the first after en returns,
+* and the three settled ones
 
 .param t_pulse0 = {10n + (edge_one + 0)  * period + 10n}
 .param t_pulse1 = {10n + (edge_one + 19) * period + 10n}
 .param t_pulse2 = {10n + (edge_one + 38) * period + 10n}
 .param t_pulse3 = {10n + (edge_one + 57) * period + 10n}
-.param t_pulse4 = {10n + (edge_one + 76) * period + 10n}
-.param t_pulse5 = {10n + edge_back * period + 10n}
-.param t_pulse6 = {10n + edge_settled * period + 10n}
-.param t_pulse7 = {10n + (edge_settled + 19) * period + 10n}
-.param t_pulse8 = {10n + (edge_settled + 38) * period + 10n}
+.param t_pulse4 = {10n + edge_back * period + 10n}
+.param t_pulse5 = {10n + edge_settled * period + 10n}
+.param t_pulse6 = {10n + (edge_settled + 19) * period + 10n}
+.param t_pulse7 = {10n + (edge_settled + 38) * period + 10n}
 .param current  = {charge/width}
 ipulse anode 0 pwl(0 0
 + {t_pulse0} 0 {t_pulse0 + 1n} {current} {t_pulse0 + width} {current} {t_pulse0 + width + 1n} 0
@@ -84,12 +89,12 @@ ipulse anode 0 pwl(0 0
 + {t_pulse4} 0 {t_pulse4 + 1n} {current} {t_pulse4 + width} {current} {t_pulse4 + width + 1n} 0
 + {t_pulse5} 0 {t_pulse5 + 1n} {current} {t_pulse5 + width} {current} {t_pulse5 + width + 1n} 0
 + {t_pulse6} 0 {t_pulse6 + 1n} {current} {t_pulse6 + width} {current} {t_pulse6 + width + 1n} 0
-+ {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0
-+ {t_pulse8} 0 {t_pulse8 + 1n} {current} {t_pulse8 + width} {current} {t_pulse8 + width + 1n} 0)
++ {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0)
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = 10n + (edge_settled + 38 + 18) * period
+set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2
@@ -100,23 +105,22 @@ let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt ha
 * ============================================================================
 *  Codes
 * ============================================================================
-* Windows open at edge_one + 19 k (k = 0 to 3 before the drop), edge_back,
+* Windows open at edge_one + 19 k (k = 0 to 2 before the drop), edge_back,
 * and edge_settled + 19 k (k = 0 to 2); each code is read half a cycle after
 * its registering edge, 17 cycles on.
 
-let edges = vector(8)
+let edges = vector(7)
 let edges[0] = edge_one
 let edges[1] = edge_one + 19
 let edges[2] = edge_one + 38
-let edges[3] = edge_one + 57
-let edges[4] = edge_back
-let edges[5] = edge_settled
-let edges[6] = edge_settled + 19
-let edges[7] = edge_settled + 38
-let codes = vector(8)
+let edges[3] = edge_back
+let edges[4] = edge_settled
+let edges[5] = edge_settled + 19
+let edges[6] = edge_settled + 38
+let codes = vector(7)
 let valid_all = 1
 let index = 0
-while index < 8
+while index < 7
   let t_read = 10n + (edges[index] + 17.5) * period
   meas tran code_read find code at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
@@ -133,10 +137,10 @@ end
 * because the code depends on what came before (memory_lsb). No figure is
 * given unless the last two settled conversions agree within 1 LSB.
 
-let settled_idle = codes[5]
-let settled = codes[7]
-let settled_spread = abs(codes[7] - codes[6])
-let memory = codes[5] - codes[7]
+let settled_idle = codes[4]
+let settled = codes[6]
+let settled_spread = abs(codes[6] - codes[5])
+let memory = codes[4] - codes[6]
 if valid_all < 0.5
   echo "wake: a conversion did not raise valid where expected"
 else
@@ -145,13 +149,13 @@ else
   else
     let error = abs(codes - settled)
     let error[0] = abs(codes[0] - settled_idle)
-    let error[4] = abs(codes[4] - settled_idle)
-    let first_err = max(error[0], error[4])
+    let error[3] = abs(codes[3] - settled_idle)
+    let first_err = max(error[0], error[3])
     let code_first = codes[0]
-    let code_fourth = codes[3]
-    let code_back = codes[4]
+    let code_third = codes[2]
+    let code_back = codes[3]
     echo "code_first = $&code_first"
-    echo "code_fourth = $&code_fourth"
+    echo "code_third = $&code_third"
     echo "code_back = $&code_back"
     echo "code_settled_after_idle = $&settled_idle"
     echo "code_settled = $&settled"
@@ -160,8 +164,8 @@ else
     echo "first_err_lsb = $&first_err"
 
     * Earliest woken conversion from which every later one is within 1 LSB
-    let first_good = 4
-    let index = 3
+    let first_good = 3
+    let index = 2
     while index >= 0
       if error[index] > 1
         break
@@ -169,12 +173,12 @@ else
       let first_good = index
       let index = index - 1
     end
-    if first_good < 4
+    if first_good < 3
       let wake_time = (10n + (edges[first_good] + 17) * period - t_enable) * 1e6
       echo "wake_us = $&wake_time"
     else
-      let late_err = error[3]
-      echo "wake: the fourth conversion is still $&late_err LSB from settled, so no wake time is given"
+      let late_err = error[2]
+      echo "wake: the third conversion is still $&late_err LSB from settled, so no wake time is given"
     end
   end
 end

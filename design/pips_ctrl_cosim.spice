@@ -11,6 +11,7 @@
 * clock edge would count twice (0 to X, then X to 1).
 .model pips_to_logic   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model pips_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+.model pips_not        d_inverter rise_delay=1p fall_delay=1p
 
 .subckt pips_ctrl clk rst_n en trig gain3 gain2 gain1 gain0 wake5 wake4 wake3 wake2 wake1 wake0 cmp
 + int_rst hold track compare dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
@@ -21,8 +22,13 @@ abridge_in [clk rst_n en trig gain3 gain2 gain1 gain0 wake5 wake4 wake3 wake2 wa
 + [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp] pips_to_logic
 
 actrl [l_clk l_rst_n l_en l_trig l_g3 l_g2 l_g1 l_g0 l_w5 l_w4 l_w3 l_w2 l_w1 l_w0 l_cmp]
-+ [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
++ [l_rst_b l_hold_b l_track_b l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
 +  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready] pips_ctrl_vvp
+
+* Reset-high outputs, inverted in the co-simulated top
+ainv_rst   l_rst_b   l_rst   pips_not
+ainv_hold  l_hold_b  l_hold  pips_not
+ainv_track l_track_b l_track pips_not
 
 abridge_out [l_rst l_hold l_track l_compare l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
 +  l_gc3 l_gc2 l_gc1 l_gc0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_valid l_ready]

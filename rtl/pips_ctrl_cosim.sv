@@ -11,6 +11,16 @@ module pips_ctrl_cosim (
     output logic [29:0] dout
 );
 
+    // d_cosim drives every output low at the operating point, while the
+    // control resets with int_rst, hold and track high. These three leave
+    // inverted and design/pips_ctrl_cosim.spice inverts them back, so a deck
+    // that starts from its operating point starts in the reset state.
+    logic int_rst, hold, track;
+
+    assign dout[29] = ~int_rst;
+    assign dout[28] = ~hold;
+    assign dout[27] = ~track;
+
     pips_ctrl control (
         .clk       (din[14]),
         .rst_n     (din[13]),
@@ -19,9 +29,9 @@ module pips_ctrl_cosim (
         .gain      (din[10:7]),
         .wake      (din[6:1]),
         .cmp       (din[0]),
-        .int_rst   (dout[29]),
-        .hold      (dout[28]),
-        .track     (dout[27]),
+        .int_rst   (int_rst),
+        .hold      (hold),
+        .track     (track),
         .compare   (dout[26]),
         .dac       (dout[25:16]),
         .gain_code (dout[15:12]),
