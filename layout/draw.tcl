@@ -242,12 +242,12 @@ proc row {type x0 y0 units {res_len ""}} {
         set x_s [expr {$x - $l / 2.0 - 0.145}]
         set x_d [expr {$x + $l / 2.0 + 0.145}]
 
-        # A unit without a source resistor turns its drain to the left when
-        # the unit before it shows the same drain net there, so neighbours
-        # face drain to drain and otherwise source to source. A drain facing
-        # another net couples to it, and the mirror's input x then loads on
-        # the supply or on sum.
-        set flip [expr {$far eq "" && $right_net eq $drain}]
+        # With face_alike set, a unit without a source resistor turns its
+        # drain to the left when the unit before it shows the same drain net
+        # there, so neighbours face drain to drain and otherwise source to
+        # source. A drain facing another net couples to it, and the mirror's
+        # input x then loads on the supply or on sum.
+        set flip [expr {$::face_alike && $far eq "" && $right_net eq $drain}]
         if {$flip} { lassign [list $x_d $x_s] x_s x_d }
         set right_net [expr {$flip ? $source : $drain}]
         set y_bot [expr {$y_dev - $w / 2.0}]

@@ -43,6 +43,7 @@ units microns
 snap internal
 load pips_conveyor
 set row_right 0
+set face_alike 0
 set jumpers {}
 
 source [file join [file dirname [info script]] draw.tcl]

@@ -41,6 +41,7 @@ units microns
 snap internal
 load pips_gain_mirror
 set row_right 0
+set face_alike 1
 set jumpers {}
 
 source [file join [file dirname [info script]] draw.tcl]
