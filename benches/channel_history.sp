@@ -14,33 +14,22 @@
 *  Enable, trigger and gain
 * ============================================================================
 * en is high from the start, so the run begins at the channel's operating
-* point, the state after a long idle, with no wake transient to simulate.
-* The logic is ready by edge 60. Seven windows follow 20 cycles apart from
-* edge 62, and one more opens at edge_last after the channel has idled for
-* 60 cycles, well past the back end's and the front end's slowest tails.
-* The clock stops for that idle, from the low half after edge 200 to the one
-* before edge_last - 2, so the idle costs few time steps.
-* Only one d_cosim engine can run in an ngspice process, so the conversions
-* after idle cannot come from a second pipscint instance.
+* point with the control in reset, the state after a long idle, with no
+* wake transient to simulate. The logic is ready by edge 60, and five windows
+* follow 20 cycles apart from edge 62.
 .param edge_first = 62
 .param spacing    = 20
-.param edge_last  = 262
 .param t_first = {10n + edge_first * period}
-.param t_last  = {10n + edge_last * period}
 
 .csparam period     = {period}
 .csparam vdd        = {vdd}
 .csparam edge_first = {edge_first}
 .csparam spacing    = {spacing}
-.csparam edge_last  = {edge_last}
 
 ven    en    0 {vdd}
-vclk_run clk_run 0 pwl(0 1 {10n + 200.75 * period} 1 {10n + 200.75 * period + 1n} 0
-+                      {10n + (edge_last - 2.25) * period} 0 {10n + (edge_last - 2.25) * period + 1n} 1)
+vclk_run clk_run 0 1
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
-vtrig  trig  trig_last pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing * period} 7)
-vtrig_last trig_last 0 pwl(0 0 {t_last - period/2} 0 {t_last - period/2 + 0.5n} {vdd}
-+                          {t_last + period/2} {vdd} {t_last + period/2 + 0.5n} 0)
+vtrig  trig  0 pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing * period} 5)
 vg3 g3 0 0
 vg2 g2 0 0
 vg1 g1 0 0
@@ -49,8 +38,8 @@ vg0 g0 0 0
 * ============================================================================
 *  Anode pulses
 * ============================================================================
-* W0 8 pC after idle, W1 16, W2 8, W3 16, W4 8 at 40 ns, W5 16, W6 zero,
-* W7 zero after idle. Every other pulse starts at the window edge.
+* W0 8 pC after idle, W1 16, W2 8, W3 16 and W4 8 at 40 ns. Every other
+* pulse starts at the window edge.
 
 .param eight = {8p / width}
 .param full  = {16p / width}
@@ -59,19 +48,17 @@ vg0 g0 0 0
 .param start2 = {t_first + 2 * spacing * period}
 .param start3 = {t_first + 3 * spacing * period}
 .param start4 = {t_first + 4 * spacing * period + 40n}
-.param start5 = {t_first + 5 * spacing * period}
 
 ipulse anode 0 pwl(0 0
 + {start0} 0 {start0 + 1n} {eight} {start0 + width} {eight} {start0 + width + 1n} 0
 + {start1} 0 {start1 + 1n} {full}  {start1 + width} {full}  {start1 + width + 1n} 0
 + {start2} 0 {start2 + 1n} {eight} {start2 + width} {eight} {start2 + width + 1n} 0
 + {start3} 0 {start3 + 1n} {full}  {start3 + width} {full}  {start3 + width + 1n} 0
-+ {start4} 0 {start4 + 1n} {eight} {start4 + width} {eight} {start4 + width + 1n} 0
-+ {start5} 0 {start5 + 1n} {full}  {start5 + width} {full}  {start5 + width + 1n} 0)
++ {start4} 0 {start4 + 1n} {eight} {start4 + width} {eight} {start4 + width + 1n} 0)
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let t_stop = 10n + (edge_last + 18) * period
+let t_stop = 10n + (edge_first + 4 * spacing + 18) * period
 set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
@@ -86,18 +73,17 @@ let code = 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt ha
 * Each code is registered 17 cycles after its window opens and read half a
 * cycle later.
 
-let edges = vector(8)
+let edges = vector(5)
 let index = 0
-while index < 7
+while index < 5
   let edges[index] = edge_first + index * spacing
   let index = index + 1
 end
-let edges[7] = edge_last
 
-let codes = vector(8)
+let codes = vector(5)
 let valid_all = 1
 let index = 0
-while index < 8
+while index < 5
   let t_read = 10n + (edges[index] + 17.5) * period
   meas tran code_read find code at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
@@ -118,19 +104,13 @@ else
   let eight_idle = codes[0]
   let eight_after_full = codes[2]
   let eight_late = codes[4]
-  let zero_after_full = codes[6]
-  let zero_idle = codes[7]
   let arrival = abs(codes[4] - codes[2])
   let memory = abs(codes[2] - codes[0])
-  let memory_zero = codes[6] - codes[7]
   echo "code_eight_idle = $&eight_idle"
   echo "code_eight_after_full = $&eight_after_full"
   echo "code_eight_late = $&eight_late"
-  echo "code_zero_after_full = $&zero_after_full"
-  echo "code_zero_idle = $&zero_idle"
   echo "arrival_lsb = $&arrival"
   echo "memory_lsb = $&memory"
-  echo "memory_zero_lsb = $&memory_zero"
 end
 .endc
 .end

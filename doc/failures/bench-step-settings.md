@@ -65,3 +65,42 @@ finely. The pedestal's samples and the wake rows, which sit at their limit of
 The pedestal keeps the 2 ns step limit (samples 1 to 3 then read 29, 28 and
 28, as before). wake and wake_gain keep their pulse clock, trtol 1 and the
 20 us pause, because no cheaper setting kept their figures.
+
+## The control's operating point
+
+d_cosim drives every control output low in the operating point, while the
+control resets with int_rst, hold and track high. A deck that started from its
+operating point (pedestal, channel_history) therefore began with the
+integrator out of reset and the top plates off their track, a state the
+control never has, and the first reset then set off a transient. This was the
+cause of the failures above at the start of conv8 and channel_history, and of
+the pedestal's dependence on real time before its window. The co-simulated
+top now sends these three outputs inverted and design/pips_ctrl_cosim.spice
+inverts them back, so the operating point is the control's reset state.
+
+With that, the channel benches (commit b71da05) take a sine squared by a
+tanh for the clock in place of the kit buffer, hold the clock low through
+idle stretches and while en is low, and use trtol 3, also in the wake
+benches. Each run below is `signoff sim` with the conveyor and the gain
+mirror extracted; "old" is the deck of commit 10f0e8b.
+
+| bench, corner | old | new |
+|---|---|---|
+| conv8, tt (zero, 8 pC) | 27, 514 | 27, 514 |
+| conv8, ss_cold | 16, 447 | 16, 447 |
+| pedestal, tt, no mismatch | 26 | 26 |
+| pedestal, tt, samples 1 to 4 | 33, 26, 29, 30 | 25, 27, 25, 31 |
+| channel_history, tt (8 pC idle, after 16 pC, late) | 517, 517, 510 | 518, 519, 510 |
+| channel_history, ss_cold | 451, 451, 443 | 449, 449, 443 |
+
+The pedestal samples and channel_history moved by more than 1 LSB, and the
+operating point alone moved them. With the window at edge 160 in place of
+62, samples 1 and 2 read 25 and 27 with either wrapper, so the old deck had
+not settled by its window. channel_history with the old wrapper and every
+other change read the old codes exactly at tt. Its figures at tt are now
+arrival 9 and memory 1 LSB (7 and 0 before), and at ss_cold arrival 6 and
+memory 0 (8 and 0).
+
+A step limit of 5 ns still moves the codes with the new operating point:
+conv8 read 32 and 515 at tt and 18 and 448 at ss_cold, and pedestal samples
+1 to 4 read 32, 31, 25 and 32. The limit stays at 2 ns.

@@ -85,6 +85,34 @@ the lever left.
 
 The row runs on the extracted conveyor and gain mirror in CI. There it reads
 109.3, 68.8, 149.7, 59.5 and 131.2 fC at tt, ss_cold, ss_hot, ff_cold and
-ff_hot (clean-clone CI run of commit e6dd1ab), more than on the schematic,
-so the drawn unit array adds to the capacitance that the idle current
-recharges. Why the two differ this much has not been traced.
+ff_hot (clean-clone CI run of commit e6dd1ab), more than on the schematic.
+
+Both views hold the same devices with the same sizes, and the same idle
+current (4.96 uA through the mirror, 108.4 nA at sum, g at 0.939 V and x at
+1.459 V at tt). The extraction adds about 1.2 pF of wiring and junction
+capacitance on x and g, so the tail at sum grows from 57.1 to 71.1 ns at tt,
+and the charge left at the sample roughly doubles. Scratch copies of the tt
+deck (not committed) with each cell in either view split the difference.
+
+| Conveyor | Gain mirror | Worst error at tt (fC) |
+|----------|-------------|------------------------|
+| schematic | schematic | 45.8 |
+| extracted | schematic | 60.4 |
+| schematic | extracted | 91.4 |
+| extracted | extracted | 109.3 |
+| schematic | extracted devices, no capacitors | 52.8 |
+
+The mirror's share is spread over its 60 separate MD fingers (twice the
+schematic's drain area on x and gd, about 7 fC), x's capacitance to the
+supplies (about 20 fC) and g's (about 19 fC). The conveyor's x adds about
+15 fC. In the mirror's rows every drain faced the next unit's source, so x
+coupled to VDD. The rows now face drain to drain or source to source
+(`face_alike` in the layout scripts), which takes x from 222 to 118 fF to
+VDD. The row then reads 103.9, 65.0, 144.6, 55.3 and 125.2 fC at the five
+corners (signoff sim of the extracted cells with both cells' rows turned,
+and 103.9 and 144.6 fC at tt and ss_hot with the mirror's rows alone). The
+conveyor keeps its rows, because with them turned conv8 at ss_cold stopped
+with "Timestep too small" at ib_fe, which was not traced.
+
+Layout cannot close the row, since the schematic alone reads 45.8 fC at tt.
+The circuit lever left is a gate drive whose bias is not mirrored.
