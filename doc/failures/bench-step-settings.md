@@ -63,8 +63,9 @@ finely. The pedestal's samples and the wake rows, which sit at their limit of
 1 LSB, moved with settings that left conv8 unchanged.
 
 The pedestal keeps the 2 ns step limit (samples 1 to 3 then read 29, 28 and
-28, as before). wake and wake_gain keep their pulse clock, trtol 1 and the
-20 us pause, because no cheaper setting kept their figures.
+28, as before). wake and wake_gain kept their pulse clock, trtol 1 and the
+20 us pause, because no cheaper setting kept their figures, until the
+control's operating point was mended (below).
 
 ## The control's operating point
 
@@ -100,6 +101,21 @@ not settled by its window. channel_history with the old wrapper and every
 other change read the old codes exactly at tt. Its figures at tt are now
 arrival 9 and memory 1 LSB (7 and 0 before), and at ss_cold arrival 6 and
 memory 0 (8 and 0).
+
+The wake benches keep their sequence but convert three times after en rises
+instead of four, and drop en in the fourth conversion. Their figures below
+are first_err_lsb and wake_us, with the codes of the first woken
+conversion, the first after en returns and the last settled one.
+
+| bench, corner | old | new |
+|---|---|---|
+| wake, tt | 0, 2.38 us (513, 513, 514) | 0, 2.38 us (513, 513, 514) |
+| wake, ss_cold | 0, 2.38 us (446, 446, 446) | 0, 2.38 us (446, 446, 447) |
+| wake_gain, tt | 1, 2.38 us (622, 623, 623) | 1, 2.38 us (622, 623, 624) |
+| wake_gain, ss_cold | 0, 2.38 us (501, 501, 501) | 1, 2.38 us (501, 502, 501) |
+
+channel_history now keeps only the five windows its two rows read. The
+three after them gave the zero-charge memory, which no row reads.
 
 A step limit of 5 ns still moves the codes with the new operating point:
 conv8 read 32 and 515 at tt and 18 and 448 at ss_cold, and pedestal samples
