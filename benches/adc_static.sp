@@ -71,14 +71,20 @@ vtrig   trig 0 pwl(
 * and x-1 as rising edges, so the control would step twice a cycle.
 .model  to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model  from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+.model  not        d_inverter rise_delay=1p fall_delay=1p
 
 * gain 0, wake count 2
 ato     [clk rst_n en trig lo lo lo lo lo lo lo lo hi lo cmp]
 +       [clk_d rst_n_d en_d trig_d g3_d g2_d g1_d g0_d w5_d w4_d w3_d w2_d w1_d w0_d cmp_d] to_logic
 actrl   [clk_d rst_n_d en_d trig_d g3_d g2_d g1_d g0_d w5_d w4_d w3_d w2_d w1_d w0_d cmp_d]
-+       [int_rst_d hold_d track_d compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++       [int_rst_b hold_b track_b compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +        gc3_d gc2_d gc1_d gc0_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d ready_d]
 +       pips_ctrl_vvp
+
+* int_rst, hold and track leave the co-simulated top inverted
+ainv_rst   int_rst_b int_rst_d not
+ainv_hold  hold_b    hold_d    not
+ainv_track track_b   track_d   not
 afrom   [int_rst_d hold_d track_d compare_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +        q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d]
 +       [int_rst hold track_l compare_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l
