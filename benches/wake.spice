@@ -93,8 +93,9 @@ ipulse anode 0 pwl(0 0
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* trtol stays at 1, the XSPICE default. With 2 or 3, wake_gain at ff_cold
+* read its settled codes 2 LSB apart or a woken one 2 LSB off.
 let t_stop = 10n + (edge_settled + 38 + 18) * period
-set xtrtol = 3
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2

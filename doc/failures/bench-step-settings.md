@@ -81,8 +81,10 @@ inverts them back, so the operating point is the control's reset state.
 
 With that, the channel benches (commit b71da05) take a sine squared by a
 tanh for the clock in place of the kit buffer, hold the clock low through
-idle stretches and while en is low, and use trtol 3, also in the wake
-benches. Each run below is `signoff sim` with the conveyor and the gain
+idle stretches and while en is low, and used trtol 3, also in the wake
+benches. The clean-clone CI run of commit d97e8a2 then missed two rows at
+ff_cold, which the tt and ss_cold runs below had not shown, so the wake
+benches went back to trtol 1 and channel_history takes 2 (last table). Each run below is `signoff sim` with the conveyor and the gain
 mirror extracted; "old" is the deck of commit 10f0e8b.
 
 | bench, corner | old | new |
@@ -120,3 +122,21 @@ three after them gave the zero-charge memory, which no row reads.
 A step limit of 5 ns still moves the codes with the new operating point:
 conv8 read 32 and 515 at tt and 18 and 448 at ss_cold, and pedestal samples
 1 to 4 read 32, 31, 25 and 32. The limit stays at 2 ns.
+
+The ff_cold runs below are `signoff sim` of copies of the decks of commit
+d97e8a2 with trtol changed, and the old wake_gain deck of 10f0e8b with the
+old wrapper for comparison, all with the mirror's rows facing alike.
+
+| bench at ff_cold | trtol | codes | figures |
+|---|---|---|---|
+| channel_history | 3 (CI run) | 591, 593, 583 | memory 2, arrival 10 |
+| channel_history | 2 | 591, 591, 583 | memory 0, arrival 8 (kept) |
+| channel_history | 1 | 591, 591, 583 | memory 0, arrival 8 |
+| wake_gain | 3 (CI run) | 728 to 726, settled 729 and 727 | no figure, settled 2 LSB apart |
+| wake_gain | 2 | 727, 728, 727, settled 726 | first_err 0, wake_us 3.57 |
+| wake_gain | 1 | every code 727 | first_err 0, wake_us 2.38 (kept) |
+| wake_gain, old deck | 1 | 727 and 728 | first_err 1, wake_us 2.38 |
+
+At trtol 1 the wake benches take about 530 s a corner on a loaded machine,
+against about 670 s for the old deck beside it, so the tanh clock, the
+clock held low and the shorter sequence save a fifth of their cost.
