@@ -132,7 +132,7 @@ old wrapper for comparison, all with the mirror's rows facing alike.
 | channel_history | 3 (CI run) | 591, 593, 583 | memory 2, arrival 10 |
 | channel_history | 2 | 591, 591, 583 | memory 0, arrival 8 (kept) |
 | channel_history | 1 | 591, 591, 583 | memory 0, arrival 8 |
-| wake_gain | 3 (CI run) | 728 to 726, settled 729 and 727 | no figure, settled 2 LSB apart |
+| wake_gain | 3 (CI run) | 728, 726, 727, 726, settled 726, 729, 727 | no figure, last two settled 2 LSB apart |
 | wake_gain | 2 | 727, 728, 727, settled 726 | first_err 0, wake_us 3.57 |
 | wake_gain | 1 | every code 727 | first_err 0, wake_us 2.38 (kept) |
 | wake_gain, old deck | 1 | 727 and 728 | first_err 1, wake_us 2.38 |
