@@ -16,12 +16,12 @@
 * a pulse source restarts the time step, and the kit buffer that squared the
 * sine took a fifth of the idle channel's run time.
 *
-* Each deck sets xtrtol = 3 before tran, or 2 in channel_history, where 3
-* read 2 LSB of memory at ff_cold. XSPICE otherwise lowers trtol to 1 in any
-* deck with A devices. With 3, conv8 at ss_cold and one pedestal run at tt
-* gave the codes of trtol 1 in half the time points; with 7 the pedestal moved
-* by 7 codes. The step limit stays at 2 ns, because 5 ns moved conv8's
-* zero-charge code at ss_cold by 4.
+* Each deck but channel_history sets xtrtol = 3 before tran. XSPICE otherwise
+* lowers trtol to 1 in any deck with A devices. With 3, conv8 at ss_cold and
+* one pedestal run at tt gave the codes of trtol 1 in half the time points;
+* with 7 the pedestal moved by 7 codes. channel_history keeps 1, because 2
+* and 3 moved its codes by 2 LSB at one corner or another. The step limit
+* stays at 2 ns, because 5 ns moved conv8's zero-charge code at ss_cold by 4.
 vclk clk_sine 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
 bclk clk 0 v = v(clk_run) * {vdd/2} * (1 + tanh(25 * (v(clk_sine) - {vdd/2}) / {vdd/2}))
 

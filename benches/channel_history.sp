@@ -58,8 +58,9 @@ ipulse anode 0 pwl(0 0
 
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* trtol stays at 1, the XSPICE default. With 3, memory read 2 LSB at ff_cold,
+* and with 2, at ss_hot.
 let t_stop = 10n + (edge_first + 4 * spacing + 18) * period
-set xtrtol = 2
 tran 1n $&t_stop 0 2n
 
 let half = vdd / 2

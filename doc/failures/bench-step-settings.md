@@ -84,7 +84,9 @@ tanh for the clock in place of the kit buffer, hold the clock low through
 idle stretches and while en is low, and used trtol 3, also in the wake
 benches. The clean-clone CI run of commit d97e8a2 then missed two rows at
 ff_cold, which the tt and ss_cold runs below had not shown, so the wake
-benches went back to trtol 1 and channel_history takes 2 (last table). Each run below is `signoff sim` with the conveyor and the gain
+benches went back to trtol 1. channel_history took 2 (last table) until the
+clean-clone CI run of commit 0019881 read memory 2 LSB at ss_hot with it
+(459 and 461), so it keeps trtol 1 as well. Each run below is `signoff sim` with the conveyor and the gain
 mirror extracted; "old" is the deck of commit 10f0e8b.
 
 | bench, corner | old | new |
@@ -130,8 +132,8 @@ old wrapper for comparison, all with the mirror's rows facing alike.
 | bench at ff_cold | trtol | codes | figures |
 |---|---|---|---|
 | channel_history | 3 (CI run) | 591, 593, 583 | memory 2, arrival 10 |
-| channel_history | 2 | 591, 591, 583 | memory 0, arrival 8 (kept) |
-| channel_history | 1 | 591, 591, 583 | memory 0, arrival 8 |
+| channel_history | 2 | 591, 591, 583 | memory 0, arrival 8 |
+| channel_history | 1 | 591, 591, 583 | memory 0, arrival 8 (kept) |
 | wake_gain | 3 (CI run) | 728, 726, 727, 726, settled 726, 729, 727 | no figure, last two settled 2 LSB apart |
 | wake_gain | 2 | 727, 728, 727, settled 726 | first_err 0, wake_us 3.57 |
 | wake_gain | 1 | every code 727 | first_err 0, wake_us 2.38 (kept) |
