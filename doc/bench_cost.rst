@@ -6,7 +6,74 @@
 pipscint bench costs
 =====================
 
-1. Sign-off run of commit e6dd1ab
+1. Sign-off run of commit 9ebbf68
+=================================
+
+The tables below come from the clean-clone CI run of commit 9ebbf68 on this
+8-core machine (2026-12-24, signoff 1.6c), in which signoff ran eight
+simulations at a time. They were made by ``doc/bench_cost.py`` in that
+clone, from the project root::
+
+    python3 doc/bench_cost.py build/signoff/pipscint
+    python3 doc/bench_cost.py build/signoff/front_end
+
+Each figure is a run's elapsed time in seconds, from its first command line to
+its last file. The whole run took 12386 s of user and 190 s of system time
+(210 CPU-minutes) and 30.8 minutes of wall time, against budgets of 100
+CPU-minutes and 30 minutes. The planted faults' reruns (143 s and 7 s) and
+the builds are not in the tables.
+
+The benches whose decks and cells did not change since the run of section 2
+took 1.3 to 1.9 times as long in this run (conv_loop 420 s against 273,
+ref_start 54 against 43, ota_loop 59 against 31), so the machine did the
+same work more slowly, and the two runs compare only roughly. The decks that
+changed are described in ``failures/bench-step-settings.md``. The wake decks
+and channel_history run at trtol 1, since a coarser time step moved their
+codes by 2 LSB at one corner or another.
+
+1.1 pipscint.toml
+-----------------
+
+===============  ====  =======  ======  =======  ======  ====  =====
+bench            tt    ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+===============  ====  =======  ======  =======  ======  ====  =====
+wake             614   693      518     601      536     5     2962
+wake_gain        561   628      528     522      497     5     2737
+pedestal         1867                                    30    1867
+channel_history  282   329      307     246      278     5     1442
+adc_static       102   91       86      76       89      5     443
+conv_loop        84    85       81      79       90      15    420
+conv8            73    78       73      66       60      5     350
+small_charge     62    62       49      61       73      5     307
+power            211                                     1     211
+noise            199                                     1     199
+fe_gain          36    32       32      38       44      5     182
+conv6            168                                     1     168
+flow             137                                     1     137
+fe_full_scale    24    28       27      19       22      10    120
+gain_codes       16    23       19      16       23      5     96
+sleep                           96                       1     96
+ota_loop         10    12       14      10       14      5     59
+ref_start        12    10       11      11       10      5     54
+mirror_loop      5     5        5       4        4       5     23
+conv_zin         4     4        4       4        4       10    20
+logic            0                                       1     0
+===============  ====  =======  ======  =======  ======  ====  =====
+total                                                    126   11894
+===============  ====  =======  ======  =======  ======  ====  =====
+
+1.2 front_end.toml
+------------------
+
+=======  ==  =======  ======  =======  ======  ====  =====
+bench    tt  ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+=======  ==  =======  ======  =======  ======  ====  =====
+fe_gain  31  25       26      36       24      5     143
+=======  ==  =======  ======  =======  ======  ====  =====
+total                                          5     143
+=======  ==  =======  ======  =======  ======  ====  =====
+
+2. Sign-off run of commit e6dd1ab
 =================================
 
 The tables below come from the clean-clone CI run of commit e6dd1ab on this
@@ -26,7 +93,7 @@ in the tables. In that run adc_static used a sine clock and trtol 3 and
 missed its row at ff_cold, so it runs with a pulse clock and trtol 1 again
 from the next commit (about 60 s a corner, ``failures/bench-step-settings.md``).
 
-1.1 pipscint.toml
+2.1 pipscint.toml
 -----------------
 
 ===============  ====  =======  ======  =======  ======  ====  =====
@@ -57,7 +124,7 @@ logic            0                                       1     0
 total                                                    126   11579
 ===============  ====  =======  ======  =======  ======  ====  =====
 
-1.2 front_end.toml
+2.2 front_end.toml
 ------------------
 
 =======  ==  =======  ======  =======  ======  ====  =====
