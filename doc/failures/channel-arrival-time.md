@@ -38,6 +38,12 @@ None of the three moves the figure by more than a code, because none acts
 on the charge that arrives after the sample. The row stays on the pending
 list until the front end's tail is shortened.
 
+With the control's operating point mended and the gain mirror's rows facing
+alike, the clean-clone CI run of commit 9ebbf68 reads 7, 6, 7, 8 and 8 LSB
+at tt, ss_cold, ss_hot, ff_cold and ff_hot. The extracted front end's tail
+is about a quarter longer than the schematic's (front-end-small-charge.md,
+section 4), which is the likeliest part of what was not located below.
+
 ## What is not located
 
 The front end alone does not explain the whole figure. `small_charge` puts

@@ -29,9 +29,12 @@ reset at the end of each conversion, carrying the last sample, and the reset
 loop was still recovering at the next window (adc-top-plate-reconnect.md).
 They now track only inside the window and rest at 5/9 VDD outside it.
 
-`channel_history` compares 8 pC 20 cycles after 16 pC with 8 pC after idle,
+`channel_history` compared 8 pC 20 cycles after 16 pC with 8 pC after idle,
 and zero after 16 pC with zero after idle. Its figures in LSB, on the
-schematic with the conveyor and gain mirror extracted, are given below.
+schematic with the conveyor and gain mirror extracted, are given below. From
+commit 2bcc882 the bench keeps only the windows of its two rows, so it no
+longer gives memory_zero_lsb. In the clean-clone CI run of commit 9ebbf68
+memory_lsb reads 0 to 1 at every corner.
 
 | figure           | design                  | commit  | tt | ss_cold |
 |------------------|-------------------------|---------|----|---------|
