@@ -9,9 +9,6 @@
 
 * Clock, rising through vdd/2 at 10.25 ns + n x 31.25 ns
 *
-* The deck drives clk_run, 1 V to run the clock and 0 V to hold it low. It
-* switches in the clock's low half only.
-*
 * A sine squared by a tanh gives 0.4 ns edges with no corners. Each corner of
 * a pulse source restarts the time step, and the kit buffer that squared the
 * sine took a fifth of the idle channel's run time.
@@ -23,7 +20,7 @@
 * and 3 moved its codes by 2 LSB at one corner or another. The step limit
 * stays at 2 ns, because 5 ns moved conv8's zero-charge code at ss_cold by 4.
 vclk clk_sine 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-360 * 10.25n / period})
-bclk clk 0 v = v(clk_run) * {vdd/2} * (1 + tanh(25 * (v(clk_sine) - {vdd/2}) / {vdd/2}))
+bclk clk 0 v = {vdd/2} * (1 + tanh(25 * (v(clk_sine) - {vdd/2}) / {vdd/2}))
 
 * Detector capacitance beside the anode
 cdet anode 0 {cdet}

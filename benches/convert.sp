@@ -19,7 +19,6 @@
 .csparam vdd    = {vdd}
 
 ven    en    0 pwl(0 0 5n 0 5.5n {vdd})
-vclk_run clk_run 0 1
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  0 pwl(0 0 {t_open - period/2} 0 {t_open - period/2 + 0.5n} {vdd}
 +                  {t_open + period/2} {vdd} {t_open + period/2 + 0.5n} 0)

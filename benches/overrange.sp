@@ -18,7 +18,6 @@
 .csparam vdd     = {vdd}
 
 ven    en    0 pwl(0 0 5n 0 5.5n {vdd})
-vclk_run clk_run 0 1
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  0 pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing})
 vg3 g3 0 0

@@ -20,7 +20,6 @@
 .csparam period = {period}
 
 ven    en    0 pwl(0 0 5n 0 5.5n {vdd} {t_drop} {vdd} {t_drop + 0.5n} 0)
-vclk_run clk_run 0 1
 vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 vtrig  trig  0 pwl(0 0 {t_open - period/2} 0 {t_open - period/2 + 0.5n} {vdd}
 +                  {t_open + period/2} {vdd} {t_open + period/2 + 0.5n} 0)

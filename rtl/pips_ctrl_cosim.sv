@@ -13,8 +13,9 @@ module pips_ctrl_cosim (
 
     // d_cosim drives every output low at the operating point, while the
     // control resets with int_rst, hold and track high. These three leave
-    // inverted and design/pips_ctrl_cosim.spice inverts them back, so a deck
-    // that starts from its operating point starts in the reset state.
+    // inverted and the decks' wrappers (design/pips_ctrl_cosim.spice and
+    // benches/adc_static.sp) invert them back, so a deck that starts from its
+    // operating point starts in the reset state.
     logic int_rst, hold, track;
 
     assign dout[29] = ~int_rst;
