@@ -265,7 +265,10 @@ bench that now measures it.
        against 0.5 LSB (7.8 fC). A front end with 2.2 times the idle
        current, degenerated input units and a code-following cancel reached
        1.8 to 18.5 fC but broke the noise row (case F1) and was reverted.
-       Three attempts in failures/front-end-small-charge.md.
+       Three attempts in failures/front-end-small-charge.md, a fourth
+       under D4. On the extracted front end the row reads 55.3 to 144.6 fC
+       (clean-clone CI run of 9ebbf68), because the wiring adds about
+       1.2 pF to x and g.
      - ``small_charge`` (own row, every corner; pending)
    * - D2
      - More idle current breaks the noise limit: three times today's puts
@@ -284,9 +287,13 @@ bench that now measures it.
      - A gate drive stable at the 3 mA peak needs about 35 mS, so about
        2.2 mW.
      - Serious
-     - Not tried yet. Its bias is to be counted in the power row first and
-       its onset checked with 16 pC in 5 ns.
-     - ``power``, ``fe_full_scale``
+     - Tried on netlist copies only: MD as a follower from VDD with 70 uA
+       beside the units (0.126 mW) and a damper from x to gd. small_charge
+       read 6.2 fC at tt but 26.7 at ff_cold, and noise 4.20 fC against 4,
+       so it was not drawn (``failures/front-end-small-charge-drive.md``).
+       fe_full_scale and mirror_pm stayed met on the copies.
+     - ``small_charge``, ``noise``, ``fe_full_scale``, ``mirror_pm`` on the
+       copies; ``power`` not run
    * - D5
      - Shorter or narrower units bend conv6 or take M2's drain margin below
        zero.

@@ -78,6 +78,13 @@ cause of the failures above at the start of conv8 and channel_history, and of
 the pedestal's dependence on real time before its window. The co-simulated
 top now sends these three outputs inverted and design/pips_ctrl_cosim.spice
 inverts them back, so the operating point is the control's reset state.
+adc_static loads the co-simulated top through its own wrapper, which the
+first commit of this change left without the inversion. In the clean-clone
+CI run of commit d97e8a2 its codes then stuck at 1023, adc_linearity gave no
+value at three corners (a division by a zero slope) and the planted fault
+dac_bit8_half could not be judged. Its wrapper inverts the three outputs as
+well since commit ef6ea87, and reads fit_lsb 0.486 at tt and 0.392 at
+ff_cold (`signoff sim`).
 
 With that, the channel benches (commit b71da05) take a sine squared by a
 tanh for the clock in place of the kit buffer, hold the clock low through
