@@ -13,11 +13,12 @@
 * ============================================================================
 *  Enable, trigger and gain
 * ============================================================================
-* en is high from the start, so the run begins at the channel's operating
-* point with the control in reset, the state after a long idle, with no
-* wake transient to simulate. The logic is ready by edge 60, and five windows
-* follow 20 cycles apart from edge 62.
-.param edge_first = 62
+* en and rst_n are high from the start, so the run begins at the channel's
+* operating point, the state after a long idle, and the co-simulated control
+* counts its wake cycles before the first clock edge
+* (design/pips_ctrl_cosim.spice). Five windows follow 20 cycles apart from
+* edge 8, after eight cycles of the clock's own ripple.
+.param edge_first = 8
 .param spacing    = 20
 .param t_first = {10n + edge_first * period}
 
@@ -27,7 +28,7 @@
 .csparam spacing    = {spacing}
 
 ven    en    0 {vdd}
-vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
+vrst_n rst_n 0 {vdd}
 vtrig  trig  0 pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing * period} 5)
 vg3 g3 0 0
 vg2 g2 0 0

@@ -9,8 +9,12 @@
 .param vref_v = 0.712
 .param cdet   = 30p
 
-* Windows open at edges 60, 80, ... 160; trig is high for one cycle around each
-.param t_first = {10n + 60 * period}
+* en and rst_n are high from the start, so the run begins at the channel's
+* operating point, the state after a long idle, and the co-simulated control
+* counts its wake cycles before the first clock edge
+* (design/pips_ctrl_cosim.spice). Windows open at edges 8, 28, ... 108; trig
+* is high for one cycle around each.
+.param t_first = {10n + 8 * period}
 .param spacing = {20 * period}
 
 .csparam t_first = {t_first}
@@ -18,8 +22,8 @@
 .csparam period  = {period}
 .csparam vdd     = {vdd}
 
-ven    en    0 pwl(0 0 5n 0 5.5n {vdd})
-vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
+ven    en    0 {vdd}
+vrst_n rst_n 0 {vdd}
 vtrig  trig  0 pulse(0 {vdd} {t_first - period/2} 0.5n 0.5n {period - 0.5n} {spacing})
 vg3 g3 0 0
 vg2 g2 0 0

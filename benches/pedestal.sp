@@ -9,19 +9,19 @@
 .param vref_v = 0.712
 .param cdet   = 30p
 
-* en is high from the start, so the run begins at the channel's operating
-* point with the control in reset, the state after a long idle, without a
-* wake transient to simulate. The logic still counts its wake cycles after
-* rst_n rises, and is ready by edge 60. The trigger is sampled at edge 62,
-* which opens the window (E0).
-.param t_open = {10n + 62 * period}
+* en and rst_n are high from the start, so the run begins at the channel's
+* operating point, the state after a long idle, and the co-simulated control
+* counts its wake cycles before the first clock edge (design/pips_ctrl_cosim.spice).
+* The trigger is sampled at edge 8, which opens the window (E0), after eight
+* cycles of the clock's own ripple.
+.param t_open = {10n + 8 * period}
 
 .csparam t_open = {t_open}
 .csparam period = {period}
 .csparam vdd    = {vdd}
 
 ven    en    0 {vdd}
-vrst_n rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
+vrst_n rst_n 0 {vdd}
 vtrig  trig  0 pwl(0 0 {t_open - period/2} 0 {t_open - period/2 + 0.5n} {vdd}
 +                  {t_open + period/2} {vdd} {t_open + period/2 + 0.5n} 0)
 vg3 g3 0 0

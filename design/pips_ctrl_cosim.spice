@@ -4,6 +4,12 @@
 *
 * The ports are those of the synthesized netlist, build/cells/pips_ctrl.spice,
 * so a deck includes either file. VDD and VSS only set the output levels here.
+*
+* A deck that holds rst_n and en high from its operating point on starts long
+* after enable: the co-simulated top (rtl/pips_ctrl_cosim.sv) then clocks the
+* control through its wake count within the first nanosecond, on edges of its
+* own that no analog node sees, and raises ready. Such a deck needs this file;
+* the synthesized netlist counts its wake cycles on the deck's clock.
 
 .model pips_ctrl_vvp   d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pips_ctrl.vvp"]
 

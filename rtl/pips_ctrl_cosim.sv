@@ -22,9 +22,35 @@ module pips_ctrl_cosim (
     assign dout[28] = ~hold;
     assign dout[27] = ~track;
 
+    // A reset pulse at 1 ps in every deck: a deck may hold rst_n and en high
+    // from its operating point on, where the registers would otherwise stay
+    // unknown.
+    //
+    // Such a deck starts long after enable, where the control is idle and
+    // ready. The wrapper then gives the control 64 clock edges of its own,
+    // 10 ps apart from 2 ps on and before the deck's first clock edge, so that
+    // it counts its wake cycles without the deck simulating them. A deck that
+    // holds rst_n or en low at its operating point gets no extra edge.
+    logic boot_rst_n = 1'b1;
+    logic booting    = 1'b0;
+    logic boot_clk   = 1'b0;
+
+    initial begin
+        #0.001 boot_rst_n = 1'b0;
+        #0.001 boot_rst_n = 1'b1;
+        if (din[13] === 1'b1 && din[12] === 1'b1) begin
+            booting = 1'b1;
+            repeat (64) begin
+                #0.005 boot_clk = 1'b1;
+                #0.005 boot_clk = 1'b0;
+            end
+            booting = 1'b0;
+        end
+    end
+
     pips_ctrl control (
-        .clk       (din[14]),
-        .rst_n     (din[13]),
+        .clk       (booting ? boot_clk : din[14]),
+        .rst_n     (din[13] & boot_rst_n),
         .en        (din[12]),
         .trig      (din[11]),
         .gain      (din[10:7]),
