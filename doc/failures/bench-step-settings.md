@@ -149,3 +149,69 @@ old wrapper for comparison, all with the mirror's rows facing alike.
 At trtol 1 the wake benches take about 530 s a corner on a loaded machine,
 against about 670 s for the old deck beside it, so the tanh clock, the
 clock held low and the shorter sequence save a fifth of their cost.
+
+## Decks that start with the control ready (commit 4ad4684)
+
+The decks that start at the operating point with en high (pedestal,
+channel_history) still simulated the control's wake count: 56 cycles after
+rst_n rose, about 60 of the pedestal's 80 cycles. The co-simulated top
+(rtl/pips_ctrl_cosim.sv) now gives the control 64 edges of its own, 10 ps
+apart, in the first nanosecond of a deck that holds rst_n and en high from
+its operating point on, so that it is ready there, the state of a channel
+long after enable. No analog node sees these edges. conv8 and conv6, which
+woke the channel from sleep before their first window only because the old
+operating point could not start them (above), now start so too. Every such
+deck opens its first window at edge 8. The wake, power and sleep decks
+still wake from sleep.
+
+Each run below is `signoff sim` of commit 4ad4684 against the clean-clone CI
+run of commit 3d7e439 ("old"), with the conveyor and the gain mirror
+extracted. Data rows are the accepted time points of the run.
+
+| bench, corner | old | new | data rows, old and new |
+|---|---|---|---|
+| pedestal, tt, 30 samples | sigma 2.59 LSB | sigma 2.69 LSB (samples 8 and 11 read 1 higher, 28 the same) | 1876 and 982 (sample 1, by hand) |
+| channel_history, tt (8 pC idle, after 16 pC, late) | 517, 518, 511 | 517, 518, 511 | 9609 and 7830 |
+| channel_history, ss_cold | 450, 449, 443 | 450, 449, 443 | |
+| conv8, tt (zero, 8 pC) | 27, 515, -1.18 % | 26, 514, -1.18 % | 2775 and 1851 |
+| conv8, ss_cold | 16, 447, -12.72 % | 16, 447, -12.72 % | |
+| conv6, tt | 27, 219, 416, 612, 810, 1004; fit 1.92 LSB | 26, 220, 417, 612, 810, 1004; fit 1.38 LSB | 6232 and 5314 |
+
+Sample 1 of the pedestal took 7366 Newton iterations against 13167, by hand
+with signoff's start-up settings.
+
+## Settings tried for the CPU budget that were not kept
+
+Each is a hand run of a run folder of the clean-clone CI run of commit
+3d7e439, with signoff's start-up settings, or a `signoff sim` where said.
+
+- `.option bypass=1` (skip a device whose voltages moved less than the
+  tolerances) in the channel fixture, `signoff sim` at commit 2cdc362: the
+  pedestal's sample 1 ran in 60 % of the time but read 26 against 25;
+  channel_history read 592, 592, 585 at ff_cold against 591, 591, 583, and
+  461, 461, 455 at ss_hot against 460, 460, 453; wake_gain at tt read its
+  third woken conversion at 630 against a settled 625, so no wake time was
+  given.
+- A step limit of 5 ns (10 ns) in the wake benches at trtol 1: wake_gain at
+  ff_cold read every code 727 but one 726 (every code 727), in 8 % (11 %)
+  fewer Newton iterations; wake_gain at tt read the conversion after en
+  returned and the settled one after idle at 623 against 625. channel_history
+  at ss_hot with 5 ns read its codes unchanged with 7 % fewer time points.
+- The wake count on a clock 2, 4 or 8 times as fast for the pedestal: the
+  same code, and about as many Newton iterations (11232 to 12348 against
+  13167), since each fast edge cost as much as the slow cycle it replaced.
+- The integration method gear on the pedestal: 23250 iterations against
+  12650, with the same code.
+- Newton limits (itl4 4 or 25) and looser abstol (1e-10) or vntol (1e-5):
+  the same iterations within 6 %.
+- A second transient in the same deck, with or without `reset`, for a
+  settled reference from the operating point: d_cosim does not restart the
+  control, which then never raised ready or valid.
+
+## Cost of parallel runs
+
+Eight copies of one pedestal run side by side took 59 to 67 s of user time
+each, four copies 47 to 57 s, and one alone 41 s at one time and 55 s at
+another on the same idle machine. signoff runs eight simulations at once, so
+the CPU time of CI is about 1.5 times the sum of the runs' own, and varies
+from run to run by a fifth or more on this machine.
