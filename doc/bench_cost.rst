@@ -6,7 +6,75 @@
 pipscint bench costs
 =====================
 
-1. Sign-off run of commit 9ebbf68
+1. Sign-off run of commit bde6b37
+=================================
+
+The tables below come from the clean-clone CI run of commit bde6b37 on this
+8-core machine (2026-12-24, signoff 1.6c), in which signoff ran eight
+simulations at a time. They were made by ``doc/bench_cost.py`` in that
+clone, from the project root::
+
+    python3 doc/bench_cost.py build/signoff/pipscint
+    python3 doc/bench_cost.py build/signoff/front_end
+
+Each figure is a run's elapsed time in seconds, from its first command line to
+its last file. The whole run took 9908 s of user and 176 s of system time
+(168 CPU-minutes) and 24.8 minutes of wall time, against budgets of 100
+CPU-minutes and 30 minutes. The planted faults' reruns (135 s of wall time)
+and the builds are not in the tables.
+
+Since the run of section 2, the pedestal, channel_history, conv8 and conv6
+decks start with the control ready at the channel's operating point and open
+their first window at edge 8 (``failures/bench-step-settings.md``). The
+pedestal took 888 s against 1867, channel_history 1102 against 1442. The wake
+decks did not change and took 2646 and 2517 s against 2962 and 2737, so this
+run was about a tenth faster on the same work; they are now 54 % of the
+table. Runs side by side cost more CPU time than alone: eight copies of one
+pedestal run took 1.5 times the user time of one copy alone.
+
+1.1 pipscint.toml
+-----------------
+
+===============  ===  =======  ======  =======  ======  ====  =====
+bench            tt   ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+===============  ===  =======  ======  =======  ======  ====  =====
+wake             529  602      536     534      445     5     2646
+wake_gain        476  544      502     507      488     5     2517
+channel_history  206  250      206     221      219     5     1102
+pedestal         888                                    30    888
+adc_static       70   82       74      64       62      5     351
+conv8            68   77       62      76       66      5     348
+conv_loop        68   67       73      61       75      15    344
+small_charge     46   49       50      46       51      5     242
+conv6            186                                    1     186
+noise            167                                    1     167
+power            147                                    1     147
+fe_gain          25   27       26      23       20      5     121
+flow             118                                    1     118
+fe_full_scale    20   18       18      20       22      10    97
+gain_codes       16   17       16      18       22      5     90
+sleep                          76                       1     76
+ref_start        9    9        10      8        9       5     46
+ota_loop         9    7        7       8        8       5     38
+mirror_loop      4    4        4       3        4       5     19
+conv_zin         5    4        3       4        3       10    18
+logic            0                                      1     0
+===============  ===  =======  ======  =======  ======  ====  =====
+total                                                   126   9561
+===============  ===  =======  ======  =======  ======  ====  =====
+
+1.2 front_end.toml
+------------------
+
+=======  ==  =======  ======  =======  ======  ====  =====
+bench    tt  ff_cold  ff_hot  ss_cold  ss_hot  runs  total
+=======  ==  =======  ======  =======  ======  ====  =====
+fe_gain  24  23       27      21       21      5     116
+=======  ==  =======  ======  =======  ======  ====  =====
+total                                          5     116
+=======  ==  =======  ======  =======  ======  ====  =====
+
+2. Sign-off run of commit 9ebbf68
 =================================
 
 The tables below come from the clean-clone CI run of commit 9ebbf68 on this
@@ -23,7 +91,7 @@ its last file. The whole run took 12386 s of user and 190 s of system time
 CPU-minutes and 30 minutes. The planted faults' reruns (143 s and 7 s) and
 the builds are not in the tables.
 
-The benches whose decks and cells did not change since the run of section 2
+The benches whose decks and cells did not change since the run of section 3
 took 1.3 to 1.9 times as long in this run (conv_loop 420 s against 273,
 ref_start 54 against 43, ota_loop 59 against 31), so the machine did the
 same work more slowly, and the two runs compare only roughly. The decks that
@@ -31,7 +99,7 @@ changed are described in ``failures/bench-step-settings.md``. The wake decks
 and channel_history run at trtol 1, since a coarser time step moved their
 codes by 2 LSB at one corner or another.
 
-1.1 pipscint.toml
+2.1 pipscint.toml
 -----------------
 
 ===============  ====  =======  ======  =======  ======  ====  =====
@@ -62,7 +130,7 @@ logic            0                                       1     0
 total                                                    126   11894
 ===============  ====  =======  ======  =======  ======  ====  =====
 
-1.2 front_end.toml
+2.2 front_end.toml
 ------------------
 
 =======  ==  =======  ======  =======  ======  ====  =====
@@ -73,7 +141,7 @@ fe_gain  31  25       26      36       24      5     143
 total                                          5     143
 =======  ==  =======  ======  =======  ======  ====  =====
 
-2. Sign-off run of commit e6dd1ab
+3. Sign-off run of commit e6dd1ab
 =================================
 
 The tables below come from the clean-clone CI run of commit e6dd1ab on this
@@ -93,7 +161,7 @@ in the tables. In that run adc_static used a sine clock and trtol 3 and
 missed its row at ff_cold, so it runs with a pulse clock and trtol 1 again
 from the next commit (about 60 s a corner, ``failures/bench-step-settings.md``).
 
-2.1 pipscint.toml
+3.1 pipscint.toml
 -----------------
 
 ===============  ====  =======  ======  =======  ======  ====  =====
@@ -124,7 +192,7 @@ logic            0                                       1     0
 total                                                    126   11579
 ===============  ====  =======  ======  =======  ======  ====  =====
 
-2.2 front_end.toml
+3.2 front_end.toml
 ------------------
 
 =======  ==  =======  ======  =======  ======  ====  =====

@@ -28,7 +28,7 @@ ngspice through d_cosim.
 ## 1. Results
 
 The table below is copied from `spec/table.md` of `signoff run
-signoff/pipscint.toml` in a clean-clone CI run of commit 9ebbf68 (2026-12-24,
+signoff/pipscint.toml` in a clean-clone CI run of commit bde6b37 (2026-12-24,
 signoff 1.6c). The conveyor and the gain mirror are simulated from their extracted
 layout (Magic, capacitance only) and every other block from its schematic, at
 the corners of the locked limits. The whole-channel rows run every analog block
@@ -45,15 +45,15 @@ yet met are on the pending list (section 4).
 | conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 162.09 | ohm | ss_cold cdet=10p | 132.88 | 162.09 | met on the schematic |
 | conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 105.52 | deg | ss_hot cdet=50p | 105.52 | 132.08 | met on the schematic |
 | smallest gain step between adjacent codes, as a share of the ideal step of 1/6 (every code monotonic) | at least 0.001 | 0.99992 |  | ff_cold | 0.99992 | 0.99999 | met on the schematic |
-| six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 1.8857 | LSB | tt | 1.8857 | 1.8857 | met on the schematic |
-| 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | 13.197 | % | ff_cold | -13.127 | 13.197 | met on the schematic |
+| six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 1.381 | LSB | tt | 1.381 | 1.381 | met on the schematic |
+| 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | -13.33 | % | ss_hot | -13.33 | 13.197 | met on the schematic |
 | enable to the end of the first conversion within 1 LSB of settled | at most 3 | 2.38 | us | tt | 2.38 | 2.38 | met on the schematic |
 | enable to the end of the first conversion within 1 LSB of settled (stretch) | at most 1 | 2.38 | us | tt | 2.38 | 2.38 | missed on the schematic (stretch) |
 | first conversion after enable, and after enable dropped during a conversion, against the settled code of the same charge | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 2.5875 | LSB | tt, sigma of 30 samples | 2.5875 | 2.5875 | met on the schematic |
+| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 2.6869 | LSB | tt, sigma of 30 samples | 2.6869 | 2.6869 | met on the schematic |
 | input-referred noise before quantization, 30 pF anode, estimated from .noise | at most 4 | 3.6881 | fC | tt | 3.6881 | 3.6881 | met on the schematic |
 | supply power converting at 1 MS/s | at most 2.5 | 1.6106 | mW | tt | 1.6106 | 1.6106 | met on the schematic |
-| supply current powered down | at most 5 | 0.20416 | uA | ff_hot | 0.20416 | 0.20416 | met on the schematic |
+| supply current powered down | at most 5 | 0.20409 | uA | ff_hot | 0.20409 | 0.20409 | met on the schematic |
 | integrator OTA phase margin in its least stable connection, loaded by the DAC | at least 60 | 84.76 | deg | ff_cold | 84.76 | 88.957 | met on the schematic |
 | time after the supply settles until the reference current exceeds half its typical value, worst of a 10 us and a 1 ms ramp from zero | at most 10 | 0.09618 | us | ss_hot | 0.03879 | 0.09618 | met on the schematic |
 | integral nonlinearity over 1 to 100 photoelectrons, model | at most 1.5 |  | LSB |  |  |  | not measured |

@@ -180,6 +180,11 @@ extracted. Data rows are the accepted time points of the run.
 Sample 1 of the pedestal took 7366 Newton iterations against 13167, by hand
 with signoff's start-up settings.
 
+In the clean-clone CI run of commit bde6b37 the other corners moved by 1 LSB
+at most against that of 3d7e439: zero-charge code 29 and 28 at ss_hot and
+ff_cold (28 and 27), conv8's gain -13.33 % at ss_hot (-13.13 %), arrival
+8 and memory 0 LSB at ff_hot (9 and 1).
+
 ## Settings tried for the CPU budget that were not kept
 
 Each is a hand run of a run folder of the clean-clone CI run of commit
