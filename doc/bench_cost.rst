@@ -32,6 +32,18 @@ run was about a tenth faster on the same work; they are now 54 % of the
 table. Runs side by side cost more CPU time than alone: eight copies of one
 pedestal run took 1.5 times the user time of one copy alone.
 
+Where the wake decks spend their time: a hand run of the wake_gain deck at
+tt (commit 3d7e439, signoff's start-up settings, alone on the machine, time
+stamps each microsecond) took about 305 s, of which 119 s for the wake from
+sleep and the three woken conversions (0 to 4 us), 69 s for the drop of en
+and the conversion after its return (4 to 8 us), 75 s for the 18 us pause
+with the clock stopped, where the 2 ns step limit sets the time points, and
+41 s for the three settled conversions. A settled reference taken from the
+operating point in a run of its own would save most of the last two parts at
+unity gain, but not at gain code 15: d_cosim's outputs are low at the
+operating point, so the mirror would switch from code 0 to 15 at the start
+and need its own settling time. It was not built.
+
 1.1 pipscint.toml
 -----------------
 
