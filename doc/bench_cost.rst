@@ -42,7 +42,11 @@ with the clock stopped, where the 2 ns step limit sets the time points, and
 operating point in a run of its own would save most of the last two parts at
 unity gain, but not at gain code 15: d_cosim's outputs are low at the
 operating point, so the mirror would switch from code 0 to 15 at the start
-and need its own settling time. It was not built.
+and need its own settling time. The co-simulated top could send gain_code
+XOR gain, which the wrapper XORs with the gain pins again, as it inverts
+int_rst, hold and track, so that the operating point holds the gain code at
+any gain. Neither was built; together they would take about a third off the
+wake decks.
 
 1.1 pipscint.toml
 -----------------
