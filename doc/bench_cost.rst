@@ -45,8 +45,8 @@ operating point, so the mirror would switch from code 0 to 15 at the start
 and need its own settling time. The co-simulated top could send gain_code
 XOR gain, which the wrapper XORs with the gain pins again, as it inverts
 int_rst, hold and track, so that the operating point holds the gain code at
-any gain. Neither was built; together they would take about a third off the
-wake decks.
+any gain. Neither was built; by the hand run above, together they would take
+about a fifth off the wake decks (the settled run about 45 s in place of 116).
 
 1.1 pipscint.toml
 -----------------
