@@ -46,7 +46,7 @@ and need its own settling time. The co-simulated top could send gain_code
 XOR gain, which the wrapper XORs with the gain pins again, as it inverts
 int_rst, hold and track, so that the operating point holds the gain code at
 any gain. Neither was built; by the hand run above, together they would take
-about a fifth off the wake decks (the settled run about 45 s in place of 116).
+about a fifth off the wake decks (a settled run of 64 cycles, estimated at 45 s, in place of 116 s).
 
 1.1 pipscint.toml
 -----------------
