@@ -33,7 +33,7 @@ table. Runs side by side cost more CPU time than alone: eight copies of one
 pedestal run took 1.5 times the user time of one copy alone.
 
 Where the wake decks spend their time: a hand run of the wake_gain deck at
-tt (commit 3d7e439, signoff's start-up settings, alone on the machine, time
+tt (commit 3d7e439, signoff's start-up settings, with up to two other runs beside it, time
 stamps each microsecond) took about 305 s, of which 119 s for the wake from
 sleep and the three woken conversions (0 to 4 us), 69 s for the drop of en
 and the conversion after its return (4 to 8 us), 75 s for the 18 us pause
