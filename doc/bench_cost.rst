@@ -32,6 +32,11 @@ run was about a tenth faster on the same work; they are now 54 % of the
 table. Runs side by side cost more CPU time than alone: eight copies of one
 pedestal run took 1.5 times the user time of one copy alone.
 
+A second clean-clone CI run, of commit e9c03fc, which changes only text after
+bde6b37, printed the same figures and took 11198 s of user and 191 s of system
+time (190 CPU-minutes) and 27.8 minutes of wall time; its table sums to
+10805 s against 9561 (pedestal 1089 s, wake 3126 and 2759 s).
+
 Where the wake decks spend their time: a hand run of the wake_gain deck at
 tt (commit 3d7e439, signoff's start-up settings, with up to two other runs beside it, time
 stamps each microsecond) took about 305 s, of which 119 s for the wake from
