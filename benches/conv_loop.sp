@@ -2,35 +2,37 @@
 * ----------------------------------------------------------------------------
 
 * cdet comes from the row (at), so the deck leaves it undefined.
-.param idc=0 istep=0 vsum_level=1.0
+.param idc=0 istep=0
 
 * ============================================================================
-*  Supplies and bias
+*  Supplies and logic levels
 * ============================================================================
 
-vdd    vdd   0  {vdd}
-iibc   vdd   ibc  10u
-iibm   vdd   ibm  10u
-ven    en_in 0  {vdd}
-vcode  code_in 0 0
-xben   en_in  0 0 vdd vdd en  sky130_fd_sc_hd__buf_1
-xbg3   code_in 0 0 vdd vdd g3 sky130_fd_sc_hd__buf_1
-xbg2   code_in 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_1
-xbg1   code_in 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_1
-xbg0   code_in 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_1
+vdd    VDD     0  {vdd}
+ven    en_in   0  {vdd}
+vcode  code_in 0  0
+xben   en_in   0 0 VDD VDD en  sky130_fd_sc_hd__buf_2
+xbg3   code_in 0 0 VDD VDD gc3 sky130_fd_sc_hd__buf_2
+xbg2   code_in 0 0 VDD VDD gc2 sky130_fd_sc_hd__buf_2
+xbg1   code_in 0 0 VDD VDD gc1 sky130_fd_sc_hd__buf_2
+xbg0   code_in 0 0 VDD VDD gc0 sky130_fd_sc_hd__buf_2
 
 * ============================================================================
 *  Conveyor with its loads
 * ============================================================================
+* Bias from the reference, as the top level wires it. The loop is read at
+* steady anode currents up to the 3 mA peak, which the integrator in reset
+* cannot take, so a source holds sum and vsum at the integrator's 5/9 VDD.
 
 cdet   anode 0 {cdet}
 ipmt   anode 0 dc {idc} pwl(0 {idc} 200n {idc} 201n {idc+istep})
-xc     vdd 0 anode x cancel en ibc pips_conveyor
-xm     vdd 0 x sum vsum g3 g2 g1 g0 en ibm pips_gain_mirror
-vvs    vsum 0 {vsum_level}
-vsm    sum  0 {vsum_level}
+xreference VDD 0 en ib_fe ib_mir ib_ota ib_int pips_reference
+xconveyor  VDD 0 anode x sum en ib_fe pips_conveyor
+xmirror    VDD 0 x sum vsum gc3 gc2 gc1 gc0 en ib_mir pips_gain_mirror
+vvs    vsum 0 {5*vdd/9}
+vsm    sum  0 {5*vdd/9}
+cw_x   x    0 60f
 csum   sum  0 1p
-vcan   cancel sum 0
 
 * ============================================================================
 *  Probe at the metal link between M1's drain and M2's gate
@@ -38,8 +40,8 @@ vcan   cancel sum 0
 * vprobe sits across the link, so it sets the series voltage of Tian's method;
 * the link carries no current in the current-injection run.
 
-vprobe xc.g2 xc.g2m dc 0 ac 0
-iprobe 0 xc.g2m dc 0 ac 0
+vprobe xconveyor.g2 xconveyor.g2m dc 0 ac 0
+iprobe 0 xconveyor.g2m dc 0 ac 0
 
 .csparam cdet_row = {cdet}
 
@@ -53,7 +55,7 @@ foreach current 0 0.3m 3m
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 10k 20G
-  let tv = -v(xc.g2)/v(xc.g2m)
+  let tv = -v(xconveyor.g2)/v(xconveyor.g2m)
   set voltage_plot = $curplot
 
   alter @vprobe[acmag] = 0
