@@ -5,10 +5,10 @@
 *
 * Estimate from small-signal .noise, because ngspice devices are silent in
 * transient. Three circuits share the deck: the front end into the integrator
-* held in reset, whose summing-node current is sensed; the integrator as the
-* DAC tracks it, noise taken on the top plates; and the integrator in reset,
-* noise taken as the start sample that the window's result is measured from.
-* The post script weights and adds them.
+* held in reset, whose current into the summing node (mirror output and cancel
+* sink) is sensed; the integrator as the DAC tracks it, noise taken on the top
+* plates; and the integrator in reset, noise taken as the start sample that
+* the window's result is measured from. The post script weights and adds them.
 
 .include design/pips_integrator.spice
 
@@ -31,7 +31,7 @@ cdet anode 0 {cdet}
 ianode anode 0 dc 0 ac 1
 
 xreference  VDD 0 en ib_fe ib_mir ib_ota ib_int pips_reference
-xconveyor   VDD 0 anode x sum en ib_fe pips_conveyor
+xconveyor   VDD 0 anode x sum_mirror en ib_fe pips_conveyor
 xmirror     VDD 0 x sum_mirror vsum low low low low en ib_mir pips_gain_mirror
 vsense      sum_mirror sum 0
 xintegrator VDD 0 sum out vhold vsum en en en ib_ota pips_integrator

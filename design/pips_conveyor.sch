@@ -91,12 +91,13 @@ C {lab_pin.sym} 1800 -70 2 0 {name=l60 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 1800 -10 2 0 {name=l61 sig_type=std_logic lab=VSS}
 T {Rc AC coupled sets gm1 Rc at signal frequencies; Rc C_RC puts} 1860 -260 0 0 0.3 0.3 {}
 T {its zero well below crossover with 50 pF at ss_hot} 1860 -230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M1 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M1 L=0.5 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l62 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1580 0 0 0 {name=l63 sig_type=std_logic lab=anode}
 C {lab_pin.sym} 1620 0 2 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 30 2 0 {name=l65 sig_type=std_logic lab=VSS}
-T {M1 W/L 40/0.5 at 100 uA: gm1 2 mS, pole at g2 well above crossover} 1560 60 0 0 0.3 0.3 {}
+T {M1 W/L 120/0.5 at 100 uA: near weak inversion, so gm1 holds at the reference's} 1560 60 0 0 0.3 0.3 {}
+T {lowest bias (65 uA at ss_cold), and the anode sits low enough to keep MSRC saturated} 1560 90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_m1.sym} 2100 -200 0 0 {name=RW W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 2100 -230 2 0 {name=l66 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 2100 -170 2 0 {name=l67 sig_type=std_logic lab=g2m}

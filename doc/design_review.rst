@@ -314,6 +314,13 @@ bench that now measures it.
        7 to 8 codes is not located yet (failures/channel-arrival-time.md).
      - ``back_end_history`` (no row), ``channel_history``
        (``conversion_memory``; ``arrival_time``, pending)
+   * - D7
+     - Biased from the reference (6.5 uA at ss_cold), the extracted conveyor
+       read 205 ohm at ss_cold against 200.
+     - Minor
+     - M1 at W/L 120/0.5: 170 ohm
+       (failures/front-end-conveyor-impedance-bias.md).
+     - ``conv_zin``, ``conv_loop``, biased from the reference
 
 4. Review of the tried small-charge front end
 =============================================

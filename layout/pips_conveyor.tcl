@@ -8,7 +8,7 @@
 #                  w      l      fingers
 set size(sink)   {2      8      1}
 set size(source) {8      4      1}
-set size(m1)     {10     0.5    4}
+set size(m1)     {10     0.5    12}
 set size(m2)     {15     0.15   16}
 set size(msrc)   {12     0.5    2}
 set size(clamp)  {2      0.5    1}
