@@ -2,8 +2,8 @@
 *  pips_ctrl_cosim.spice   conversion control in Icarus through d_cosim
 * ----------------------------------------------------------------------------
 *
-* The ports are those of the synthesized netlist, build/cells/pips_ctrl.spice,
-* so a deck includes either file. VDD and VSS only set the output levels here.
+* The ports are those of the synthesized netlist, build/cells/pips_ctrl.spice.
+* VDD and VSS only set the output levels here.
 *
 * A deck that holds rst_n and en high from its operating point on starts long
 * after enable: the co-simulated top (rtl/pips_ctrl_cosim.sv) then clocks the

@@ -2,9 +2,8 @@
 *  pipscint.spice   readout channel top level
 * ----------------------------------------------------------------------------
 *
-* The deck that includes this file also includes one view of pips_ctrl: the
-* RTL in d_cosim (design/pips_ctrl_cosim.spice) or the synthesized kit cells
-* (build/cells/pips_ctrl.spice).
+* The deck that includes this file also includes pips_ctrl, the RTL in d_cosim
+* (design/pips_ctrl_cosim.spice).
 
 .subckt pipscint anode vref clk rst_n en trig g3 g2 g1 g0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready VDD VSS

@@ -121,6 +121,10 @@ The channel's ports are listed below (`design/pipscint.spice`).
 | `ready`       | out       | `clk`          | high once the wake count (56 cycles, 1.75 us) has passed after `en` |
 | `VDD`, `VSS`  | supply    |                | 1.7 to 1.9 V                                                |
 
+`vref` is set for each part so that full scale fits in the 1024 codes. At
+0.712 V the MIM corners move the scale by -12 % to +13 %, and an untrimmed
+fast part reaches code 1023 below 16 pC.
+
 The sequence, in clock cycles from the edge that opens the window, is given
 below. The anode pulse must begin 0 to 40 ns after that edge, and a new gain
 code must be stable two cycles before `trig`.
@@ -165,11 +169,12 @@ because a coarser time step moved codes by 2 LSB at one corner or another
 
 Every whole-channel deck runs the RTL of `pips_ctrl` in d_cosim. `make cells`
 writes the same block as sky130_fd_sc_hd cells (Yosys at tt), with the ports of
-the d_cosim wrapper, so a deck can include either view. The power and sleep
-decks do not use it yet, because the power deck with these cells converted
-fewer than four times (open item `synthesized_logic`). The synthesized netlist
-has no clock tree, so one and2_1 clock gate drives all 54 flip-flops. The
-command bench `flow` runs the stock OpenROAD flow on `pips_ctrl` and times the
+the d_cosim wrapper. This cell netlist is a functional view with no clock tree,
+so the one and2_1 clock gate of `pips_back_end` drives all 54 flip-flops, and
+on transistors with mismatch it fails to convert. Timing is therefore judged
+on the routed block by the flow, and the power and sleep decks still run the
+RTL, so the logic's own supply current is not counted (open item
+`synthesized_logic`). The command bench `flow` runs the stock OpenROAD flow on `pips_ctrl` and times the
 routed block at the slow (ss, 1.6 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners with a 5 % derate.
 
