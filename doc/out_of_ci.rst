@@ -80,7 +80,8 @@ what the locked corners keep together (``benches/crossings.toml``): ss at
 1.7 V and -40 C, ff at 1.7 V and 85 C, ff with high resistors and capacitors,
 and ss with low ones. The conveyor and the gain mirror are simulated from
 their extraction, every other block from its schematic. The run below is
-``make crossings`` on commit 762a9d8 (exit 0: every run gave its figures).
+``make crossings`` on the design files of commit a6edeb9 (exit 0: every run
+gave its figures).
 
 .. list-table::
    :header-rows: 1
@@ -101,40 +102,41 @@ their extraction, every other block from its schematic. The run below is
      - 1.000
      - 1.000
    * - front end, fe_gain, gain_err_pct at 5 / 10 ns (-3 to 3)
-     - -0.97 / -0.89
-     - -1.67 / -1.56
-     - -0.66 / -0.50
-     - -2.11 / -1.98
+     - -1.00 / -0.87
+     - -1.84 / -1.70
+     - -0.74 / -0.57
+     - -2.24 / -2.06
    * - OTA, ota_loop, pm_deg (at least 60)
      - 86.6
      - 87.4
      - 83.8
      - 90.0
    * - converter, adc_static, fit_lsb (at most 1)
-     - 0.43
-     - 0.54
-     - 0.23
      - 0.53
+     - 0.53
+     - 0.23
+     - 0.41
    * - conveyor, conv_zin, zin_max_ohm (at most 200)
+     - 170
+     - 85
      - 161
-     - 169
-     - 131
-     - 188
+     - 90
    * - conveyor, conv_loop, pm_deg at 10 / 50 pF (at least 50)
-     - 132 / 121
-     - 130 / 109
-     - 129 / 118
-     - 130 / 99
+     - 122 / 111
+     - 122 / 112
+     - 118 / 110
+     - 122 / 103
 
 No block stops working at a crossing, and every figure is inside the limit of
-its row. The closest are the conveyor's input impedance and the front-end gain
-with low passives at ss and 85 C (188 ohm against 200, -2.1 % against -3 %).
-The same bench at the locked ss_hot corner (slow transistors at 85 C and
-1.7 V with high passives) read -2.24 % in a sim run of this design, so the
-slow hot transistors rather than the passives set the front-end figure; the
-cause of the impedance figure was not separated. conv_zin reads the conveyor's own impedance (voltage over the
-current into it), which the capacitance beside the anode does not change, so
-both capacitances give the same figure.
+its row. The closest are the conveyor's input impedance at ss_cold (170 ohm
+against 200), where the reference gives its lowest current, and the
+front-end gain with low passives at ss and 85 C (-2.2 % against -3 %). The
+same fe_gain bench at the locked ss_hot corner (slow transistors at 85 C and
+1.7 V with high passives) read -2.33 % in a sim run of this design, so the
+slow hot transistors rather than the passives set the front-end figure.
+conv_zin biases the conveyor from the reference and reads its own impedance
+(voltage over the current into it), which the capacitance beside the anode
+does not change, so both capacitances give the same figure.
 
 4. Mismatch of the gain steps
 =============================

@@ -58,6 +58,7 @@ The other front-end figures, from signoff sim of the redrawn cells:
 | small_charge                            | 55.3 to 144.6 fC     | 58.9 to 146.0 fC     |
 | noise at tt, cancel sink sensed         | 3.78 fC              | 3.72 fC              |
 | arrival_time (channel_history), tt, ss_cold, ss_hot, ff_cold, ff_hot | 7, 6, 7, 8, 8 LSB | 7, 6, 7, 7, 8 LSB |
+| gain_pulsed, worst code (ss_hot), a figure without a row | -8.56 % | -8.77 % |
 
 The noise bench now senses the cancel sink's current with the mirror's, since
 the cancel sits on the summing node; it read 3.69 fC without it before the
