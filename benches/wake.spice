@@ -91,6 +91,32 @@ ipulse anode 0 pwl(0 0
 + {t_pulse6} 0 {t_pulse6 + 1n} {current} {t_pulse6 + width} {current} {t_pulse6 + width + 1n} 0
 + {t_pulse7} 0 {t_pulse7 + 1n} {current} {t_pulse7 + width} {current} {t_pulse7 + width + 1n} 0)
 
+* ============================================================================
+*  Time points at the edges of every window read
+* ============================================================================
+* The control sees the clock through an adc_bridge, which acts only at the
+* simulator's time points. Without one at the crossing, the edge that samples
+* the top plates moved by up to 0.9 ns from window to window while the plates
+* still moved by about 1 mV/ns, and identical conversions read 2 LSB apart
+* (wake_gain at tt). The corners of vmark force a time point at cycles 0, 4
+* and 6 of each window; it drives only its own load.
+.param t_mark0 = {10.25n + (edge_one + 0)  * period}
+.param t_mark1 = {10.25n + (edge_one + 19) * period}
+.param t_mark2 = {10.25n + (edge_one + 38) * period}
+.param t_mark3 = {10.25n + edge_back * period}
+.param t_mark4 = {10.25n + edge_settled * period}
+.param t_mark5 = {10.25n + (edge_settled + 19) * period}
+.param t_mark6 = {10.25n + (edge_settled + 38) * period}
+vmark mark 0 pwl(0 0
++ {t_mark0} 0 {t_mark0 + 4*period} 1m {t_mark0 + 6*period} 0
++ {t_mark1} 0 {t_mark1 + 4*period} 1m {t_mark1 + 6*period} 0
++ {t_mark2} 0 {t_mark2 + 4*period} 1m {t_mark2 + 6*period} 0
++ {t_mark3} 0 {t_mark3 + 4*period} 1m {t_mark3 + 6*period} 0
++ {t_mark4} 0 {t_mark4 + 4*period} 1m {t_mark4 + 6*period} 0
++ {t_mark5} 0 {t_mark5 + 4*period} 1m {t_mark5 + 6*period} 0
++ {t_mark6} 0 {t_mark6 + 4*period} 1m {t_mark6 + 6*period} 0)
+rmark mark 0 1meg
+
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * trtol stays at 1, the XSPICE default. With 2 or 3, wake_gain at ff_cold

@@ -185,6 +185,38 @@ at most against that of 3d7e439: zero-charge code 29 and 28 at ss_hot and
 ff_cold (28 and 27), conv8's gain -13.33 % at ss_hot (-13.13 %), arrival
 8 and memory 0 LSB at ff_hot (9 and 1).
 
+## Time points at the edges of the windows that the wake decks read
+
+In the clean-clone CI run of commit 321bef7 (the conveyor with M1 of W/L
+120/0.5), wake_gain at tt gave no wake time: its seven codes read 620, 620,
+619, 620, 619, 621 and 621, so the third woken conversion stood 2 LSB from the
+settled one. The charge was the same in every window. A copy of that run
+folder that printed the start level less the integrator output just before
+cycle 6 read 415.07 to 415.55 mV (0.7 LSB), and the start level less the top
+plates just after the sample read 416.71 to 417.82 mV. The difference
+followed the time at which the sample edge fell, which moved between 189.77
+and 190.64 ns after the window opened. The control sees the clock through an
+adc_bridge, which acts only at the simulator's time points, so the edge fell
+at whichever time point first passed the crossing, while the top plates still
+moved by about 1 mV/ns.
+
+With a source whose corners put a time point at cycles 0, 4 and 6 of each
+window read (`vmark` in `benches/wake.spice`), the same copy read all seven
+codes at 620, and the sample edge within 0.1 ns. A copy of the CI run folder
+of commit e73d3e9 (M1 of W/L 40/0.5) read 624, 624, 624, 625, 625, 624, 624
+without the corners and 624 seven times with them. `signoff sim` of wake and
+wake_gain with the corners, at every corner:
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| wake, first_err_lsb and wake_us | 0, 2.38 | 1, 2.38 | 0, 2.38 | 0, 2.38 | 0, 2.38 |
+| wake_gain, first_err_lsb and wake_us | 0, 2.38 | 1, 2.38 | 0, 2.38 | 0, 2.38 | 1, 2.38 |
+
+The two benches took 2183 and 2132 s of user time for their five corners,
+run side by side, against 2894 and 3343 s of elapsed time in the CI run. The
+other whole-channel decks (pedestal, conv8, conv6, channel_history, power,
+sleep) have no such corners, so their codes keep this sensitivity.
+
 ## Settings tried for the CPU budget that were not kept
 
 Each is a hand run of a run folder of the clean-clone CI run of commit
