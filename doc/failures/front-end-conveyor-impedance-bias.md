@@ -63,3 +63,9 @@ The other front-end figures, from signoff sim of the redrawn cells:
 The noise bench now senses the cancel sink's current with the mirror's, since
 the cancel sits on the summing node; it read 3.69 fC without it before the
 change.
+
+In the first clean-clone CI run with the wider M1, wake_gain at tt gave no
+wake time, because the bench's sample edge moved with the simulator's time
+points. The wake decks now place a time point on the edges of every window
+that they read (bench-step-settings.md); the channel's charge was the same in
+every window.
