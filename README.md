@@ -28,32 +28,32 @@ ngspice through d_cosim.
 ## 1. Results
 
 The table below is copied from `spec/table.md` of `signoff run
-signoff/pipscint.toml` in a clean-clone CI run of commit bde6b37 (2026-12-24,
+signoff/pipscint.toml` in a clean-clone CI run of commit 149dc28 (2026-12-25,
 signoff 1.6c). The conveyor and the gain mirror are simulated from their extracted
 layout (Magic, capacitance only) and every other block from its schematic, at
 the corners of the locked limits. The whole-channel rows run every analog block
 on transistors with the logic in d_cosim. The drawn front end's own
 configuration, `signoff/front_end.toml`, ends SIGNOFF PASS (zero DRC errors,
-LVS match for both cells, front_end_gain within -2.19 to -0.58 % at every
+LVS match for both cells, front_end_gain within -2.33 to -0.71 % at every
 corner). The status column reads "on the schematic" as signoff printed it,
 although the conveyor and the gain mirror in these runs are extracted. Rows not
 yet met are on the pending list (section 4).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge gain of conveyor and gain mirror at 8 pC, unity code, before trim, against 1/16 | at least -3, at most 3 | -2.1912 | % | ss_hot | -2.1912 | -0.57702 | met on the schematic |
-| conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 162.09 | ohm | ss_cold cdet=10p | 132.88 | 162.09 | met on the schematic |
-| conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 105.52 | deg | ss_hot cdet=50p | 105.52 | 132.08 | met on the schematic |
-| smallest gain step between adjacent codes, as a share of the ideal step of 1/6 (every code monotonic) | at least 0.001 | 0.99992 |  | ff_cold | 0.99992 | 0.99999 | met on the schematic |
-| six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 1.381 | LSB | tt | 1.381 | 1.381 | met on the schematic |
-| 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | -13.33 | % | ss_hot | -13.33 | 13.197 | met on the schematic |
+| charge gain of conveyor and gain mirror at 8 pC, unity code, before trim, against 1/16 | at least -3, at most 3 | -2.329 | % | ss_hot | -2.329 | -0.71372 | met on the schematic |
+| conveyor input impedance, largest magnitude from 1 kHz to 20 MHz | at most 200 | 170.27 | ohm | ss_cold cdet=10p | 76.031 | 170.27 | met on the schematic |
+| conveyor loop phase margin (return ratio, not an open break) with 10 to 50 pF at the anode | at least 50 | 103.92 | deg | ss_hot cdet=50p | 103.92 | 121.77 | met on the schematic |
+| smallest gain step between adjacent codes, as a share of the ideal step of 1/6 (every code monotonic) | at least 0.001 | 0.99992 |  | ff_cold | 0.99992 | 0.99997 | met on the schematic |
+| six charges from zero to 16 pC: worst code residual from their straight-line fit | at most 2 | 1.8571 | LSB | tt | 1.8571 | 1.8571 | met on the schematic |
+| 8 pC pulse, untrimmed: code above the zero-charge code against 8 pC at the typical scale (MIM corners alone move it by -12 % to +13 %) | at least -20, at most 20 | -13.533 | % | ss_hot | -13.533 | 13.197 | met on the schematic |
 | enable to the end of the first conversion within 1 LSB of settled | at most 3 | 2.38 | us | tt | 2.38 | 2.38 | met on the schematic |
 | enable to the end of the first conversion within 1 LSB of settled (stretch) | at most 1 | 2.38 | us | tt | 2.38 | 2.38 | missed on the schematic (stretch) |
-| first conversion after enable, and after enable dropped during a conversion, against the settled code of the same charge | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 2.6869 | LSB | tt, sigma of 30 samples | 2.6869 | 2.6869 | met on the schematic |
-| input-referred noise before quantization, 30 pF anode, estimated from .noise | at most 4 | 3.6881 | fC | tt | 3.6881 | 3.6881 | met on the schematic |
-| supply power converting at 1 MS/s | at most 2.5 | 1.6106 | mW | tt | 1.6106 | 1.6106 | met on the schematic |
-| supply current powered down | at most 5 | 0.20409 | uA | ff_hot | 0.20409 | 0.20409 | met on the schematic |
+| first conversion after enable, and after enable dropped during a conversion, against the settled code of the same charge | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| pedestal spread from mismatch before trim, unity code, whole channel | at most 5 | 2.9496 | LSB | tt, sigma of 30 samples | 2.9496 | 2.9496 | met on the schematic |
+| input-referred noise before quantization, 30 pF anode, estimated from .noise | at most 4 | 3.7183 | fC | tt | 3.7183 | 3.7183 | met on the schematic |
+| supply power converting at 1 MS/s | at most 2.5 | 1.6121 | mW | tt | 1.6121 | 1.6121 | met on the schematic |
+| supply current powered down | at most 5 | 0.20417 | uA | ff_hot | 0.20417 | 0.20417 | met on the schematic |
 | integrator OTA phase margin in its least stable connection, loaded by the DAC | at least 60 | 84.76 | deg | ff_cold | 84.76 | 88.957 | met on the schematic |
 | time after the supply settles until the reference current exceeds half its typical value, worst of a 10 us and a 1 ms ramp from zero | at most 10 | 0.09618 | us | ss_hot | 0.03879 | 0.09618 | met on the schematic |
 | integral nonlinearity over 1 to 100 photoelectrons, model | at most 1.5 |  | LSB |  |  |  | not measured |
@@ -64,15 +64,15 @@ yet met are on the pending list (section 4).
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 12.688 | ns | tt | 12.688 | 12.688 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0939 | ns | tt | 0.0939 | 0.0939 | met |
-| zero-charge code, untrimmed, at least three pedestal sigmas (3 x 5 LSB) above code 0, so the first photoelectron is not lost | at least 15 | 16 | code | ss_cold | 16 | 45 | met on the schematic |
-| charge gain of conveyor and gain mirror at 16 pC in 5 ns, unity code, before trim, against 1/16 | at least -3, at most 3 | -1.7567 | % | ss_hot cdet=10p | -1.7567 | -0.32756 | met on the schematic |
-| front end into a virtual ground, unity code: 1, 3, 10 and 30 p.e. in 5 ns starting 40 ns after the window edge (the latest allowed start), charge from the edge to the sample at 187.5 ns less idle, worst departure at the anode from the line through zero and 8 pC starting at 10 ns (0.5 LSB) | at most 7.8 | 144.61 | fC | ss_hot | 55.335 | 144.61 | missed on the schematic |
-| phase margin of the loop that holds x at the summing-node level, at mirror currents of 4 uA, 0.3 mA and 3 mA | at least 50 | 92.142 | deg | ss_hot | 92.142 | 107.85 | met on the schematic |
+| zero-charge code, untrimmed, at least three pedestal sigmas (3 x 5 LSB) above code 0, so the first photoelectron is not lost | at least 15 | 16 | code | ss_cold | 16 | 44 | met on the schematic |
+| charge gain of conveyor and gain mirror at 16 pC in 5 ns, unity code, before trim, against 1/16 | at least -3, at most 3 | -1.835 | % | ss_hot cdet=10p | -1.835 | -0.53312 | met on the schematic |
+| front end into a virtual ground, unity code: 1, 3, 10 and 30 p.e. in 5 ns starting 40 ns after the window edge (the latest allowed start), charge from the edge to the sample at 187.5 ns less idle, worst departure at the anode from the line through zero and 8 pC starting at 10 ns (0.5 LSB) | at most 7.8 | 145.97 | fC | ss_hot | 58.941 | 145.97 | missed on the schematic |
+| phase margin of the loop that holds x at the summing-node level, at mirror currents of 4 uA, 0.3 mA and 3 mA | at least 50 | 92.004 | deg | ss_hot | 92.004 | 108.13 | met on the schematic |
 | converter alone, known levels through the conversion control: worst code residual from the straight-line fit | at most 1 | 0.55983 | LSB | ff_hot | 0.39171 | 0.55983 | met on the schematic |
-| first conversion after enable, and after en dropped during a conversion, at gain code 15, against the settled code | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| first conversion after enable, and after en dropped during a conversion, at gain code 15, against the settled code | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
 | enable to the end of the first conversion within 1 LSB of settled, at gain code 15 | at most 3 | 2.38 | us | tt | 2.38 | 2.38 | met on the schematic |
-| 8 pC starting 0 and 40 ns after the window edge, each 20 cycles after 16 pC: code difference | at most 1 | 8 | LSB | ff_cold | 6 | 8 | missed on the schematic |
-| 8 pC 20 cycles after 16 pC against 8 pC after idle: code difference | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| 8 pC starting 0 and 40 ns after the window edge, each 20 cycles after 16 pC: code difference | at most 1 | 8 | LSB | ff_hot | 6 | 8 | missed on the schematic |
+| 8 pC 20 cycles after 16 pC against 8 pC after idle: code difference | at most 1 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
 
 ## 2. Use
 
@@ -160,10 +160,12 @@ the unit gates tried on netlist copies, are recorded in
 The converter's memory of the previous conversion is mended (own row
 `conversion_memory`).
 
-CI costs more CPU time than its budget of 100 minutes on 8 cores, and its
-last run took 30.8 minutes of wall time against 30. Each bench's share from
-the run of section 1 is in `doc/bench_cost.rst`, made by
-`doc/bench_cost.py`. The two wake decks and the history deck keep trtol 1,
+CI costs more CPU time than its budget of 100 minutes on 8 cores. The run of
+section 1 took 107 CPU-minutes and 16.2 minutes of wall time. The clean-clone
+CI run of commit 321bef7 earlier that day on the same machine, in which every
+bench ran about 1.9 times slower, took 199 CPU-minutes and 29.1 minutes. Each bench's share
+in the clean-clone CI run of commit bde6b37 is in `doc/bench_cost.rst`, made
+by `doc/bench_cost.py`. The two wake decks and the history deck keep trtol 1,
 because a coarser time step moved codes by 2 LSB at one corner or another
 (`doc/failures/bench-step-settings.md`).
 
