@@ -17,8 +17,8 @@ voltage (output conductance 27 uS in parallel with Rc).
 
 Each change below was run on copies of the extracted netlists, conv_zin at
 every corner and small_charge (ideal 10 uA sources, the row's own bench) at
-every corner. The small_charge row is a listed miss, so no change could worsen
-it by more than a tenth.
+every corner. The small_charge row is a listed miss, and a change that
+worsened it by more than a tenth at any corner was not kept.
 
 | change                     | conv_zin ss_cold | small_charge, worst corner      | small_charge, ff_cold |
 |----------------------------|------------------|---------------------------------|-----------------------|
@@ -40,13 +40,15 @@ the anode and M2's gate sit about 50 mV lower, which gives MSRC its drain
 voltage back. A longer Rc raises the loop gain alike at every corner and cost
 a tenth of the ff_cold figure at twice the length. A smaller C_RC moves the
 step in loop gain to a higher frequency but leaves the plateau, so alone it
-falls short.
+falls short. M1 of 80/0.5 met on the extracted cells, but its schematic read
+201.8 ohm at ss_cold, so 120/0.5 keeps margin in both views.
 
 Fix: M1 is W/L 120/0.5 (twelve fingers of 10 um). At ss_cold, in the schematic
 operating point, gm1 rises to 1.56 mS and MSRC keeps 0.29 V (16 uS). With the
 redrawn conveyor, signoff sim of conv_zin reads 114.4 ohm at tt, 170.3 at
 ss_cold, 145.0 at ss_hot, 111.5 at ff_cold and 76.0 at ff_hot. The schematic
-reads 190.2 ohm at ss_cold, because the drawn x carries more capacitance.
+reads 190.2 ohm at ss_cold (231.9 before); why the extracted cells read lower
+than the schematic was not traced.
 The other front-end figures, from signoff sim of the redrawn cells:
 
 | figure                                  | before               | after                |
