@@ -32,7 +32,6 @@ xmirror    VDD 0 x sum vsum gc3 gc2 gc1 gc0 en ib_mir pips_gain_mirror
 vvs    vsum 0 {5*vdd/9}
 vsm    sum  0 {5*vdd/9}
 cw_x   x    0 60f
-csum   sum  0 1p
 
 * ============================================================================
 *  Probe at the metal link between M1's drain and M2's gate
