@@ -132,7 +132,7 @@ its row. The closest are the conveyor's input impedance at ss_cold (170 ohm
 against 200), where the reference gives its lowest current, and the
 front-end gain with low passives at ss and 85 C (-2.2 % against -3 %). The
 same fe_gain bench at the locked ss_hot corner (slow transistors at 85 C and
-1.7 V with high passives) read -2.33 % in a sim run of this design, so the
+1.7 V with high passives) read -2.33 % in signoff sim of commit a6edeb9, so the
 slow hot transistors rather than the passives set the front-end figure.
 conv_zin biases the conveyor from the reference and reads its own impedance
 (voltage over the current into it), which the capacitance beside the anode

@@ -163,22 +163,22 @@ The converter's memory of the previous conversion is mended (own row
 CI costs more CPU time than its budget of 100 minutes on 8 cores. The run of
 section 1 took 107 CPU-minutes and 16.2 minutes of wall time. The clean-clone
 CI run of commit 321bef7 earlier that day on the same machine, in which every
-bench ran about 1.9 times slower, took 199 CPU-minutes and 29.1 minutes. Each bench's share
-in the clean-clone CI run of commit bde6b37 is in `doc/bench_cost.rst`, made
-by `doc/bench_cost.py`. The two wake decks and the history deck keep trtol 1,
-because a coarser time step moved codes by 2 LSB at one corner or another
-(`doc/failures/bench-step-settings.md`).
+bench ran about 1.9 times slower, took 199 CPU-minutes and 29.1 minutes. Each
+bench's share in the clean-clone CI run of commit bde6b37 is in
+`doc/bench_cost.rst`, made by `doc/bench_cost.py`. The two wake decks and the
+history deck keep trtol 1, because a coarser time step moved codes by 2 LSB at
+one corner or another (`doc/failures/bench-step-settings.md`).
 
 Every whole-channel deck runs the RTL of `pips_ctrl` in d_cosim. `make cells`
 writes the same block as sky130_fd_sc_hd cells (Yosys at tt), with the ports of
 the d_cosim wrapper. This cell netlist is a functional view with no clock tree,
 so the one and2_1 clock gate of `pips_back_end` drives all 54 flip-flops, and
-on transistors with mismatch it fails to convert. Timing is therefore judged
-on the routed block by the flow, and the power and sleep decks still run the
-RTL, so the logic's own supply current is not counted (open item
-`synthesized_logic`). The command bench `flow` runs the stock OpenROAD flow on `pips_ctrl` and times the
-routed block at the slow (ss, 1.6 V, -40 C) and fast (ff, 1.95 V, -40 C)
-Liberty corners with a 5 % derate.
+on transistors with mismatch it fails to convert. Timing is therefore judged on
+the routed block by the flow, and the power and sleep decks still run the RTL,
+so the logic's own supply current is not counted (open item
+`synthesized_logic`). The command bench `flow` runs the stock OpenROAD flow on
+`pips_ctrl` and times the routed block at the slow (ss, 1.6 V, -40 C) and fast
+(ff, 1.95 V, -40 C) Liberty corners with a 5 % derate.
 
 ## 5. Layout of the repository
 
